@@ -1,0 +1,261 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# measure.py  Figures of the reset benches from their waveforms
+# ==============================================================================
+"""Reads the table that a bench deck writes with wrdata and prints figures.
+
+Usage: measure.py BENCH FILE, where BENCH is powerup, trip, dip, ripple, iq
+or startup.  A relative FILE is taken in $SIGNOFF_DIR when that is set.
+Exits non-zero on a missing, garbled or incomplete waveform.
+"""
+
+import os
+import re
+import sys
+
+# reset release threshold on por_n, as a share of the supply
+HALF = 0.5
+
+# the specification's window for a full reset, in seconds
+WIDTH_MIN = 0.3e-3
+WIDTH_MAX = 5e-3
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Waveform table
+# ------------------------------------------------------------------------------
+
+def load(path, needed):
+    """Columns of a wrdata table with a header line (wr_vecnames, wr_singlescale)."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no waveform")
+
+    # v(xdut.bod_n) is read as v(bod_n)
+    names = [re.sub(r"\((?:\w+\.)+", "(", name.lower()) for name in lines[0]]
+    missing = [name for name in needed if name not in names]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path} line {number}: {len(fields)} fields, {len(names)} expected")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: not a number")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+
+    time = columns[names[0]]
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+    columns["time"] = time
+    return columns
+
+
+# ------------------------------------------------------------------------------
+# Crossings and windows
+# ------------------------------------------------------------------------------
+
+def crossings(time, signal, level, edge, start=0.0):
+    """Times where signal - level changes sign, rising or falling, after start."""
+    found = []
+    for index in range(1, len(time)):
+        if time[index] < start:
+            continue
+        before = signal[index - 1] - level[index - 1]
+        after = signal[index] - level[index]
+        if edge == "rise" and before < 0 <= after or edge == "fall" and before >= 0 > after:
+            share = before / (before - after)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def first(times, what):
+    if not times:
+        raise MeasureError(f"no {what}")
+    return times[0]
+
+
+def value_at(time, signal, when):
+    for index in range(1, len(time)):
+        if time[index] >= when:
+            span = time[index] - time[index - 1]
+            share = 0.0 if span == 0 else (when - time[index - 1]) / span
+            return signal[index - 1] + share * (signal[index] - signal[index - 1])
+    raise MeasureError(f"waveform ends before {when:g} s")
+
+
+def window(time, signal, start, stop):
+    picked = [value for moment, value in zip(time, signal) if start <= moment <= stop]
+    if not picked:
+        raise MeasureError(f"no samples between {start:g} and {stop:g} s")
+    return picked
+
+
+def average(time, signal, start, stop):
+    """Time average by the trapezoid rule over [start, stop]."""
+    if stop <= start or time[0] > start or time[-1] < stop:
+        raise MeasureError(f"average window {start:g} to {stop:g} s outside the waveform")
+
+    def at(index, moment):
+        span = time[index] - time[index - 1]
+        share = 0.0 if span == 0 else (moment - time[index - 1]) / span
+        return signal[index - 1] + share * (signal[index] - signal[index - 1])
+
+    area = 0.0
+    for index in range(1, len(time)):
+        left, right = max(time[index - 1], start), min(time[index], stop)
+        if right > left:
+            area += 0.5 * (at(index, left) + at(index, right)) * (right - left)
+    return area / (stop - start)
+
+
+def halves(data, name):
+    return [HALF * supply for supply in data["v(vdd)"]], data[name]
+
+
+def supply_up(data):
+    """First time the supply passes 0.5 V, below which nothing is judged."""
+    time = data["time"]
+    return first(crossings(time, data["v(vdd)"], [0.5] * len(time), "rise"), "supply crossing 0.5 V")
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+def powerup(data):
+    time = data["time"]
+    level, por = halves(data, "v(por_n)")
+    _, bod = halves(data, "v(bod_n)")
+
+    start = supply_up(data)
+    crossing = first(crossings(time, bod, level, "fall", start), "fall of bod_n")
+    rises = crossings(time, por, level, "rise", start)
+    falls = crossings(time, por, level, "fall", start)
+    release = first(rises, "release of por_n")
+    width = release - crossing
+
+    # assertion from 0.5 V up to 1 us before the release edge
+    shares = [p / v for p, v in zip(window(time, por, start, release - 1e-6),
+                                    window(time, data["v(vdd)"], start, release - 1e-6))]
+    assert_pct = 100.0 * max(shares)
+
+    asserted_at_start = value_at(time, por, start) < HALF * 0.5
+    held = not falls and por[-1] > HALF * data["v(vdd)"][-1]
+    sequence_ok = int(asserted_at_start and len(rises) == 1 and held
+                      and WIDTH_MIN <= width <= WIDTH_MAX)
+    return {"width_ms": width * 1e3, "assert_pct": assert_pct, "sequence_ok": sequence_ok}
+
+
+def trip(data):
+    time = data["time"]
+    level, bod = halves(data, "v(bod_n)")
+    release_time = first(crossings(time, bod, level, "fall", supply_up(data)), "fall of bod_n on the rising supply")
+    falling_time = first(crossings(time, bod, level, "rise", release_time), "rise of bod_n on the falling supply")
+    release = value_at(time, data["v(vdd)"], release_time)
+    falling = value_at(time, data["v(vdd)"], falling_time)
+    return {"falling_v": falling, "release_v": release, "hysteresis_mv": 1e3 * (release - falling)}
+
+
+def dip(data):
+    time = data["time"]
+    level, por = halves(data, "v(por_n)")
+    _, bod = halves(data, "v(bod_n)")
+    supply = data["v(vdd)"]
+    floor = data["v(level)"][0] + 0.08
+
+    first_fall = first(crossings(time, bod, level, "fall", supply_up(data)), "power-up fall of bod_n")
+    first_release = first(crossings(time, por, level, "rise", first_fall), "power-up release")
+    first_width = first_release - first_fall
+
+    below = first(crossings(time, supply, [floor] * len(time), "fall", first_release), "supply dip")
+    pulses = []
+    for fall in crossings(time, por, level, "fall", first_release):
+        rise = crossings(time, por, level, "rise", fall)
+        pulses.append((fall, rise[0] if rise else None))
+    runt_free = int(all(rise is not None and rise - fall >= WIDTH_MIN for fall, rise in pulses))
+
+    figures = {"runt_free": runt_free}
+    if pulses:
+        fall, rise = pulses[0]
+        if rise is None:
+            raise MeasureError("no release after the dip")
+        recovery = [t for t in crossings(time, bod, level, "fall", below) if t < rise]
+        if not recovery:
+            raise MeasureError("no recovery of bod_n after the dip")
+        width = rise - recovery[-1]
+        figures.update({"assert_us": 1e6 * (fall - below), "width_ms": 1e3 * width,
+                        "restart_pct": 100.0 * width / first_width})
+    return figures
+
+
+def ripple(data):
+    time = data["time"]
+    start = first(crossings(time, data["v(ripple)"], [0.5] * len(time), "rise"), "start of ripple")
+    por = window(time, data["v(por_n)"], start, time[-1])
+    supply = window(time, data["v(vdd)"], start, time[-1])
+    if time[-1] - start < 20e-6 * 0.99:
+        raise MeasureError("ripple window shorter than 20 us")
+    return {"por_n_min_pct": 100.0 * min(p / v for p, v in zip(por, supply))}
+
+
+def iq(data):
+    time = data["time"]
+    level, por = halves(data, "v(por_n)")
+    release = first(crossings(time, por, level, "rise"), "release of por_n")
+    start, stop = release + 100e-6, release + 500e-6
+    return {"supply_ua": 1e6 * average(time, data["i(vmeter)"], start, stop)}
+
+
+def startup(data):
+    time = data["time"]
+    ramp = data["v(ramp)"][0]
+    current = [abs(value) for value in data["i(vmeter)"]]
+    early = value_at(time, current, ramp + 20e-6)
+    settled = value_at(time, current, time[-1])
+    if settled <= 0:
+        raise MeasureError("generator current is zero at the end")
+    return {"settled_pct": 100.0 * early / settled}
+
+
+BENCHES = {
+    "powerup": (powerup, ["v(vdd)", "v(bod_n)", "v(por_n)"]),
+    "trip": (trip, ["v(vdd)", "v(bod_n)"]),
+    "dip": (dip, ["v(vdd)", "v(bod_n)", "v(por_n)", "v(level)"]),
+    "ripple": (ripple, ["v(vdd)", "v(por_n)", "v(ripple)"]),
+    "iq": (iq, ["v(vdd)", "v(por_n)", "i(vmeter)"]),
+    "startup": (startup, ["v(ramp)", "i(vmeter)"]),
+}
+
+
+def main(arguments):
+    if len(arguments) != 2 or arguments[0] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}} FILE", file=sys.stderr)
+        return 2
+    bench, path = arguments
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", ""), path)
+    function, needed = BENCHES[bench]
+    try:
+        figures = function(load(path, needed))
+    except MeasureError as error:
+        print(f"measure.py {bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,30 @@
+startup: current generator start-up on a supply ramp
+* ==============================================================================
+* startup.sp  Current generator start-up on a supply ramp
+* ==============================================================================
+
+.include spice/por.spice
+.param ramp=1e-5
+
+vsupply source 0 pwl(0 0 {ramp} {vdd})
+rsupply source vdd 10
+
+* generator branch through the ammeter, mirror outputs at fixed levels
+vmeter vdd supply 0
+xbias   supply 0 nbias          por_bias
+xmirror vdd    0 nbias 0 vdd    por_mirror
+
+* ramp time for the measurement, not connected to the circuit
+vramp ramp 0 {ramp}
+
+.option method=gear reltol=1e-4
+.tran 0.1u {ramp + 300u} 0 {ramp / 200}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata startup.txt v(ramp) i(vmeter)
+.endc
+
+.end

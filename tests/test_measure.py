@@ -1,0 +1,228 @@
+# ==============================================================================
+# test_measure.py  Known-answer tests of the bench measurements
+# ==============================================================================
+
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "bench"))
+
+import measure  # noqa: E402
+
+SCRIPT = os.path.join(HERE, "..", "bench", "measure.py")
+CASES = os.path.join(HERE, "cases")
+
+
+# ------------------------------------------------------------------------------
+# Synthetic waveforms
+# ------------------------------------------------------------------------------
+
+def piecewise(points, moment):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= moment <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (moment - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def table(step, stop, **signals):
+    """Columns sampled every step; each signal is a function of time."""
+    count = int(round(stop / step)) + 1
+    time = [index * step for index in range(count)]
+    data = {"time": time}
+    for name, function in signals.items():
+        data[f"v({name})" if not name.startswith("i_") else f"i({name[2:]})"] = [function(t) for t in time]
+    return data
+
+
+def write(data, path):
+    names = list(data)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(data[name] for name in names)):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def ramp_supply(t):
+    return piecewise([(0, 0), (10e-6, 1.2), (1, 1.2)], t)
+
+
+def powerup_case(release=1.208e-3, low_share=0.0, second_pulse=False):
+    def bod(t):
+        return ramp_supply(t) if t < 8e-6 else 0.0
+
+    def por(t):
+        high = t >= release and not (second_pulse and 2.0e-3 <= t < 2.1e-3)
+        return ramp_supply(t) if high else low_share * ramp_supply(t)
+
+    return table(1e-6, 3e-3, vdd=ramp_supply, bod_n=bod, por_n=por)
+
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+
+class PowerUp(unittest.TestCase):
+    def test_width_from_crossing(self):
+        # bod_n falls at 8 us, por_n rises at 1.208 ms: 1.2 ms
+        figures = measure.powerup(powerup_case())
+        self.assertAlmostEqual(figures["width_ms"], 1.2, delta=0.002)
+        self.assertEqual(figures["sequence_ok"], 1)
+        self.assertLess(figures["assert_pct"], 0.1)
+
+    def test_assert_share(self):
+        figures = measure.powerup(powerup_case(low_share=0.2))
+        self.assertAlmostEqual(figures["assert_pct"], 20.0, delta=0.1)
+
+    def test_second_reset_breaks_sequence(self):
+        self.assertEqual(measure.powerup(powerup_case(second_pulse=True))["sequence_ok"], 0)
+
+    def test_width_out_of_window_breaks_sequence(self):
+        figures = measure.powerup(powerup_case(release=0.2e-3))
+        self.assertAlmostEqual(figures["width_ms"], 0.192, delta=0.002)
+        self.assertEqual(figures["sequence_ok"], 0)
+
+    def test_no_release_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.powerup(powerup_case(release=5e-3))
+
+
+class Trip(unittest.TestCase):
+    def case(self, rising, falling):
+        def supply(t):
+            return piecewise([(0, 0), (2e-3, 1.32), (2.2e-3, 1.32), (4.2e-3, 0.5)], t)
+
+        def bod(t):
+            level = rising if t < 2.1e-3 else falling
+            return supply(t) if supply(t) < level else 0.0
+
+        return table(1e-6, 4.2e-3, vdd=supply, bod_n=bod)
+
+    def test_thresholds(self):
+        figures = measure.trip(self.case(0.95, 0.90))
+        self.assertAlmostEqual(figures["release_v"], 0.95, delta=0.002)
+        self.assertAlmostEqual(figures["falling_v"], 0.90, delta=0.002)
+        self.assertAlmostEqual(figures["hysteresis_mv"], 50.0, delta=2.0)
+
+    def test_reversed_hysteresis_is_negative(self):
+        figures = measure.trip(self.case(0.90, 0.95))
+        self.assertAlmostEqual(figures["hysteresis_mv"], -50.0, delta=2.0)
+
+
+class Dip(unittest.TestCase):
+    def case(self, second_release):
+        def supply(t):
+            return piecewise([(0, 0), (10e-6, 1.2), (3e-3, 1.2), (3.001e-3, 0.7),
+                              (3.005e-3, 0.7), (3.006e-3, 1.2), (1, 1.2)], t)
+
+        def bod(t):
+            return supply(t) if t < 8e-6 or 3.0012e-3 <= t < 3.0058e-3 else 0.0
+
+        def por(t):
+            low = t < 1.208e-3 or 3.002e-3 <= t < second_release
+            return 0.0 if low else supply(t)
+
+        data = table(0.2e-6, 5e-3, vdd=supply, bod_n=bod, por_n=por)
+        data["v(level)"] = [0.7] * len(data["time"])
+        return data
+
+    def test_full_restart(self):
+        # supply below 0.78 V from 3.00084 ms, por_n steps low between the
+        # samples at 3.0018 and 3.0020 ms
+        figures = measure.dip(self.case(second_release=4.2058e-3))
+        self.assertAlmostEqual(figures["assert_us"], 1.1, delta=0.1)
+        self.assertAlmostEqual(figures["width_ms"], 1.2, delta=0.002)
+        self.assertAlmostEqual(figures["restart_pct"], 100.0, delta=0.3)
+        self.assertEqual(figures["runt_free"], 1)
+
+    def test_runt_pulse(self):
+        figures = measure.dip(self.case(second_release=3.0068e-3))
+        self.assertEqual(figures["runt_free"], 0)
+        self.assertLess(figures["restart_pct"], 1.0)
+
+
+class Ripple(unittest.TestCase):
+    def case(self, first_low, second_low):
+        def por(t):
+            if 6.005e-3 <= t < 6.006e-3:
+                return first_low
+            if 6.012e-3 <= t < 6.013e-3:
+                return second_low
+            return 1.08
+
+        return table(0.1e-6, 6.021e-3, vdd=lambda t: 1.08, por_n=por,
+                     ripple=lambda t: 1.0 if t >= 6e-3 else 0.0)
+
+    def test_lowest_in_both_orders(self):
+        for first_low, second_low in ((0.54, 0.864), (0.864, 0.54)):
+            figures = measure.ripple(self.case(first_low, second_low))
+            self.assertAlmostEqual(figures["por_n_min_pct"], 50.0, delta=0.1)
+
+    def test_short_window_fails(self):
+        data = self.case(1.08, 1.08)
+        cut = data["time"].index(next(t for t in data["time"] if t > 6.010e-3))
+        short = {name: values[:cut] for name, values in data.items()}
+        with self.assertRaises(measure.MeasureError):
+            measure.ripple(short)
+
+
+class SupplyCurrent(unittest.TestCase):
+    def test_average_after_release(self):
+        # 1 uA, with 3 uA over a fifth of the window: 1.4 uA
+        def current(t):
+            return 3e-6 if 1.4e-3 <= t < 1.48e-3 else 1e-6
+
+        data = powerup_case(release=1.2e-3)
+        data["i(vmeter)"] = [current(t) for t in data["time"]]
+        self.assertAlmostEqual(measure.iq(data)["supply_ua"], 1.4, delta=0.01)
+
+
+class StartUp(unittest.TestCase):
+    def test_share_of_settled(self):
+        # current reaches 80 % at 20 us after the ramp
+        def current(t):
+            return -6e-7 * min(1.0, max(0.0, (t - 10e-6) / 25e-6))
+
+        data = table(0.1e-6, 300e-6, ramp=lambda t: 10e-6)
+        data["i(vmeter)"] = [current(t) for t in data["time"]]
+        self.assertAlmostEqual(measure.startup(data)["settled_pct"], 80.0, delta=0.5)
+
+
+class Inputs(unittest.TestCase):
+    def run_script(self, *arguments):
+        return subprocess.run([sys.executable, SCRIPT, *arguments], capture_output=True, text=True)
+
+    def test_file_round_trip(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "powerup.txt")
+            data = powerup_case()
+            data = {"time": data["time"], "v(vdd)": data["v(vdd)"],
+                    "v(xdut.bod_n)": data["v(bod_n)"], "v(por_n)": data["v(por_n)"]}
+            write(data, path)
+            result = self.run_script("powerup", path)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertIn("sequence_ok = 1", result.stdout)
+
+    def test_missing_file(self):
+        self.assertEqual(self.run_script("powerup", os.path.join(CASES, "absent.txt")).returncode, 1)
+
+    def test_garbled_number(self):
+        self.assertEqual(self.run_script("trip", os.path.join(CASES, "garbled_number.txt")).returncode, 1)
+
+    def test_missing_column(self):
+        result = self.run_script("powerup", os.path.join(CASES, "missing_column.txt"))
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("lacks v(por_n)", result.stderr)
+
+    def test_short_row(self):
+        self.assertEqual(self.run_script("trip", os.path.join(CASES, "short_row.txt")).returncode, 1)
+
+    def test_unknown_bench(self):
+        self.assertEqual(self.run_script("nobench", os.path.join(CASES, "short_row.txt")).returncode, 2)
+
+
+if __name__ == "__main__":
+    unittest.main()
