@@ -1,0 +1,53 @@
+* ==================================================================
+* por_out.spice
+* Hold latch, switch drive and reset output
+* ==================================================================
+
+* A dip shorter than the capacitor discharge must still restart the
+* full delay. bod_n therefore sets a hold latch that keeps the switch
+* on until sch_n has been high for about 1 us, and vcap is empty.
+
+.subckt por_out vdd vss bod_n sch_n dis por_n
+
+* slow rise of sch_n
+* Weak long pull-down on a loaded node gives about 1 us. The PMOS is
+* strong, so a new falling vcap edge is seen at once.
+Xdly_p   empty_n sch_n   vdd     vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+Xdly_n   empty_n sch_n   vss     vss sg13_lv_nmos w=0.15u l=DLY_L ng=1
+Xdly_c   vss     empty_n vss     vss sg13_lv_nmos w=DLY_CW l=4u ng=1
+
+* latch clear, blocked while bod_n is high
+Xclr_p1  clr_a   empty_n vdd     vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+Xclr_p2  clear   bod_n   clr_a   vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+Xclr_n1  clear   empty_n vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+Xclr_n2  clear   bod_n   vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+
+* hold latch, NOR pair
+* hold = NOR(clear, hold_n); hold_n = NOR(bod_n, hold) = NOT dis
+Xhld_p1  hld_a   clear   vdd     vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+Xhld_p2  hold    hold_n  hld_a   vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+Xhld_n1  hold    clear   vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+Xhld_n2  hold    hold_n  vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+Xhdn_p1  hdn_a   bod_n   vdd     vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+Xhdn_p2  hold_n  hold    hdn_a   vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+Xhdn_n1  hold_n  bod_n   vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+Xhdn_n2  hold_n  hold    vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+
+* switch drive
+Xdis_p   dis     hold_n  vdd     vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+Xdis_n   dis     hold_n  vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+
+* reset, NOR(dis, sch_n)
+Xrst_p1  rst_a   dis     vdd     vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+Xrst_p2  ready   sch_n   rst_a   vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+Xrst_n1  ready   dis     vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+Xrst_n2  ready   sch_n   vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+
+* output buffer
+* Sized for a buffer input and about 100 fF of reset wiring
+Xbuf1_p  ready_n ready   vdd     vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+Xbuf1_n  ready_n ready   vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+Xbuf2_p  por_n   ready_n vdd     vdd sg13_lv_pmos w=4u    l=0.13u ng=1
+Xbuf2_n  por_n   ready_n vss     vss sg13_lv_nmos w=2u    l=0.13u ng=1
+
+.ends por_out
