@@ -6,17 +6,17 @@
 
 * generator and divider
 xbias    vdd vss nbias              por_bias
-xmirror  vdd vss nbias vcap ibod    por_mirror
+xmirror  vdd vss nbias vcap         por_mirror
 
 * delay
 xdelay   vdd vss vcap dis           por_delay
 xschmitt vdd vss vcap sch_n         por_schmitt
 
 * detector and output
-xbod     vdd vss ibod bod_n         por_bod
-xout     vdd vss bod_n sch_n dis por_n por_out
+xbod     vdd vss bod_n              por_bod
+xout     vdd vss nbias bod_n sch_n dis por_n por_out
 
 * estimated wiring, dropped once a block is drawn
-xwires   vss nbias vcap ibod bod_n sch_n dis por_n por_wires
+xwires   vss nbias vcap bod_n sch_n dis por_n por_wires
 
 .ends por

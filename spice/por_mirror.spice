@@ -1,9 +1,9 @@
 * ==================================================================
 * por_mirror.spice
-* Two cascaded 10:1 mirrors and detector bias tap
+* Two cascaded 10:1 mirrors
 * ==================================================================
 
-.subckt por_mirror vdd vss nbias vcap ibod
+.subckt por_mirror vdd vss nbias vcap
 
 * NMOS master, 10 units
 * 0.5/40 puts 60 nA per unit near moderate inversion (gm/Id about 11),
@@ -19,9 +19,8 @@ Xnm7  nbias nbias vss vss  sg13_lv_nmos w=0.5u l=40u ng=1
 Xnm8  nbias nbias vss vss  sg13_lv_nmos w=0.5u l=40u ng=1
 Xnm9  nbias nbias vss vss  sg13_lv_nmos w=0.5u l=40u ng=1
 
-* NMOS outputs
+* NMOS output
 Xnout pbias nbias vss vss  sg13_lv_nmos w=0.5u l=40u ng=1
-Xnbod ibod  nbias vss vss  sg13_lv_nmos w=0.5u l=40u ng=1
 
 * PMOS master, 10 units
 * 0.5/50 at 6 nA per unit gives gm/Id about 14 and 0.6 % sigma. The

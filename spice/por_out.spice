@@ -7,14 +7,16 @@
 * full delay. bod_n therefore sets a hold latch that keeps the switch
 * on until sch_n has been high for about 1 us, and vcap is empty.
 
-.subckt por_out vdd vss bod_n sch_n dis por_n
+.subckt por_out vdd vss nbias bod_n sch_n dis por_n
 
 * slow rise of sch_n
-* Weak long pull-down on a loaded node gives about 1 us. The PMOS is
-* strong, so a new falling vcap edge is seen at once.
+* One mirror unit (60 nA at tt) discharges the MOS capacitor from vdd
+* to the NOR threshold in about 1 us, while vcap goes on to empty.
+* The PMOS is strong, so a new rise of vcap is seen at once.
 Xdly_p   empty_n sch_n   vdd     vdd sg13_lv_pmos w=1u    l=0.13u ng=1
-Xdly_n   empty_n sch_n   vss     vss sg13_lv_nmos w=0.15u l=DLY_L ng=1
-Xdly_c   vss     empty_n vss     vss sg13_lv_nmos w=DLY_CW l=4u ng=1
+Xdly_n   empty_n sch_n   dly_a   vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+Xdly_i   dly_a   nbias   vss     vss sg13_lv_nmos w=0.5u  l=40u   ng=1
+Xdly_c   vss     empty_n vss     vss sg13_lv_nmos w=2u    l=4u    ng=1
 
 * latch clear, blocked while bod_n is high
 Xclr_p1  clr_a   empty_n vdd     vdd sg13_lv_pmos w=1u    l=0.13u ng=1
