@@ -12,12 +12,12 @@ rsupply source vdd 10
 * generator branch through the ammeter, mirror outputs at fixed levels
 vmeter vdd supply 0
 xbias   supply 0 nbias          por_bias
-xmirror vdd    0 nbias 0 vdd    por_mirror
+xmirror vdd    0 nbias 0        por_mirror
 
 * ramp time for the measurement, not connected to the circuit
 vramp ramp 0 {ramp}
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3 rshunt=1e12
 .tran 0.1u {ramp + 300u} 0 {ramp / 200}
 
 .control

@@ -101,11 +101,23 @@ Xpo   cmp  pref vdd   vdd sg13_lv_pmos w=0.5u l=8u ng=1
 * holds the offset near 2 mV sigma
 Xcmp  cmp  tap  vss   vss sg13_lv_nmos w=0.5u l=44u ng=1
 
+* comparator load, 45 fF of MIM
+* Slows the snap of the hysteresis loop and filters supply ripple;
+* still charges in about 0.4 us at 0.70 V. A MOS capacitor here made
+* the transient solver stall at the trip (design notes).
+Xccmp cmp  vss  cap_cmim w=5.5u l=5.5u
+
 * output: cmp is high while the supply is low
-* The first inverter is long, to limit its current while cmp moves
+* The first inverter is long, to limit its current while cmp moves.
+* Four stages in all give bod_n an edge of a few ns, so that the hold
+* latch behind it never sees a slow input (design notes).
 Xi1p  cmpb cmp  vdd   vdd sg13_lv_pmos w=0.3u l=4u ng=1
 Xi1n  cmpb cmp  vss   vss sg13_lv_nmos w=0.3u l=4u ng=1
-Xi2p  bod_n cmpb vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-Xi2n  bod_n cmpb vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xi2p  cmp2 cmpb vdd   vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+Xi2n  cmp2 cmpb vss   vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+Xi3p  cmp3 cmp2 vdd   vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+Xi3n  cmp3 cmp2 vss   vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+Xi4p  bod_n cmp3 vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+Xi4n  bod_n cmp3 vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 .ends por_bod

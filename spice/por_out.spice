@@ -10,18 +10,24 @@
 .subckt por_out vdd vss nbias bod_n sch_n dis por_n
 
 * slow rise of sch_n
-* One mirror unit (60 nA at tt) discharges the MOS capacitor from vdd
-* to the NOR threshold in about 1 us, while vcap goes on to empty.
+* One mirror unit (60 nA at tt) discharges 96 fF of MIM from vdd to
+* the NOR threshold in about 1 us, while vcap goes on to empty.
 * The PMOS is strong, so a new rise of vcap is seen at once.
 Xdly_p   empty_n sch_n   vdd     vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 Xdly_n   empty_n sch_n   dly_a   vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 Xdly_i   dly_a   nbias   vss     vss sg13_lv_nmos w=0.5u  l=40u   ng=1
-Xdly_c   vss     empty_n vss     vss sg13_lv_nmos w=2u    l=4u    ng=1
+Xdly_c   empty_n vss     cap_cmim w=8u l=8u
+
+* sharpen the slow edge of empty_n before it reaches the latch
+Xemp_p1  empty_b empty_n vdd    vdd sg13_lv_pmos w=0.3u  l=0.5u  ng=1
+Xemp_n1  empty_b empty_n vss    vss sg13_lv_nmos w=0.3u  l=0.5u  ng=1
+Xemp_p2  empty   empty_b vdd    vdd sg13_lv_pmos w=0.5u  l=0.13u ng=1
+Xemp_n2  empty   empty_b vss    vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
 
 * latch clear, blocked while bod_n is high
-Xclr_p1  clr_a   empty_n vdd     vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+Xclr_p1  clr_a   empty   vdd     vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 Xclr_p2  clear   bod_n   clr_a   vdd sg13_lv_pmos w=1u    l=0.13u ng=1
-Xclr_n1  clear   empty_n vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+Xclr_n1  clear   empty   vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 Xclr_n2  clear   bod_n   vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
 * hold latch, NOR pair
