@@ -189,7 +189,11 @@ def dip(data):
 
     figures = {"runt_free": runt_free}
     if pulses:
-        fall, rise = pulses[0]
+        # assertion at the first fall; width up to the last release, from
+        # the last recovery of bod_n before it, so that a runt before the
+        # detector asserts still leaves the restarted width measurable
+        fall = pulses[0][0]
+        rise = pulses[-1][1]
         if rise is None:
             raise MeasureError("no release after the dip")
         recovery = [t for t in crossings(time, bod, level, "fall", below) if t < rise]

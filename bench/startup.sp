@@ -17,7 +17,7 @@ xmirror vdd    0 nbias 0        por_mirror
 * ramp time for the measurement, not connected to the circuit
 vramp ramp 0 {ramp}
 
-.option method=gear reltol=1e-3 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e12
 .tran 0.1u {ramp + 300u} 0 {ramp / 200}
 
 .control

@@ -120,4 +120,12 @@ Xi3n  cmp3 cmp2 vss   vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xi4p  bod_n cmp3 vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 Xi4n  bod_n cmp3 vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
+* estimated wiring of the internal nodes, about 2 fF each
+* The block stays a schematic (only the core is drawn).
+xw_cmpb  cmpb    vss cparasitic c=2f
+xw_cmp2  cmp2    vss cparasitic c=2f
+xw_cmp3  cmp3    vss cparasitic c=2f
+xw_dh    dh      vss cparasitic c=2f
+xw_pref  pref    vss cparasitic c=2f
+
 .ends por_bod

@@ -58,4 +58,21 @@ Xbuf1_n  ready_n ready   vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 Xbuf2_p  por_n   ready_n vdd     vdd sg13_lv_pmos w=4u    l=0.13u ng=1
 Xbuf2_n  por_n   ready_n vss     vss sg13_lv_nmos w=2u    l=0.13u ng=1
 
+* estimated wiring of the internal nodes, about 2 fF each
+* The block stays a schematic (only the core is drawn), and these
+* loads also keep the transient solver off its singular points at
+* the latch flips (design notes).
+xw_hold  hold    vss cparasitic c=2f
+xw_hldn  hold_n  vss cparasitic c=2f
+xw_hlda  hld_a   vss cparasitic c=2f
+xw_hdna  hdn_a   vss cparasitic c=2f
+xw_clra  clr_a   vss cparasitic c=2f
+xw_clr   clear   vss cparasitic c=2f
+xw_rsta  rst_a   vss cparasitic c=2f
+xw_rdy   ready   vss cparasitic c=2f
+xw_rdyn  ready_n vss cparasitic c=2f
+xw_dlya  dly_a   vss cparasitic c=2f
+xw_empb  empty_b vss cparasitic c=2f
+xw_emp   empty   vss cparasitic c=2f
+
 .ends por_out

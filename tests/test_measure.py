@@ -113,7 +113,7 @@ class Trip(unittest.TestCase):
 
 
 class Dip(unittest.TestCase):
-    def case(self, second_release):
+    def case(self, second_release, glitch=False):
         def supply(t):
             return piecewise([(0, 0), (10e-6, 1.2), (3e-3, 1.2), (3.001e-3, 0.7),
                               (3.005e-3, 0.7), (3.006e-3, 1.2), (1, 1.2)], t)
@@ -123,6 +123,8 @@ class Dip(unittest.TestCase):
 
         def por(t):
             low = t < 1.208e-3 or 3.002e-3 <= t < second_release
+            if glitch and 3.0024e-3 <= t < 3.0028e-3:
+                low = False
             return 0.0 if low else supply(t)
 
         data = table(0.2e-6, 5e-3, vdd=supply, bod_n=bod, por_n=por)
@@ -137,6 +139,14 @@ class Dip(unittest.TestCase):
         self.assertAlmostEqual(figures["width_ms"], 1.2, delta=0.002)
         self.assertAlmostEqual(figures["restart_pct"], 100.0, delta=0.3)
         self.assertEqual(figures["runt_free"], 1)
+
+    def test_glitch_before_restart(self):
+        # a 0.4 us release inside the dip is a runt, and the restarted
+        # width is still taken up to the last release
+        figures = measure.dip(self.case(second_release=4.2058e-3, glitch=True))
+        self.assertEqual(figures["runt_free"], 0)
+        self.assertAlmostEqual(figures["assert_us"], 1.1, delta=0.1)
+        self.assertAlmostEqual(figures["width_ms"], 1.2, delta=0.002)
 
     def test_runt_pulse(self):
         figures = measure.dip(self.case(second_release=3.0068e-3))
