@@ -22,9 +22,14 @@ corner_fast_hot  := mos_ff res_bcs cap_bcs dio_ff 70 1.32
 corner_slow_hot  := mos_ss res_wcs cap_wcs dio_ss 70 1.08
 corner_fast_cold := mos_ff res_bcs cap_bcs dio_ff 0  1.32
 
+# NMOS and PMOS moved apart, run once outside CI for the datasheet
+CROSS_CORNERS    := sf fs
+corner_sf        := mos_sf res_typ cap_typ dio_tt 27 1.2
+corner_fs        := mos_fs res_typ cap_typ dio_tt 27 1.2
+
 BLOCK_DECKS := $(wildcard bench/blocks/*.sp)
 
-.PHONY: powerup test unit signoff blocks clean
+.PHONY: powerup test unit signoff blocks cross clean
 
 # ------------------------------------------------------------------------------
 # Main bench and tests
@@ -60,8 +65,14 @@ blocks: $(foreach corner,$(CORNERS),build/blocks/$(corner)/corner.inc)
 	set -e; for corner in $(CORNERS); do for deck in $(BLOCK_DECKS); do \
 	  name=$$(basename $$deck .sp); \
 	  (cd build/blocks/$$corner && $(NGSPICE) -b $(CURDIR)/$$deck > $$name.log 2>&1); \
-	  grep -E '^[a-z_]+ = ' build/blocks/$$corner/$$name.log | sed "s/^/$$corner $$name /"; \
+	  grep -E '^[a-z_]+ *= ' build/blocks/$$corner/$$name.log | sed "s/^/$$corner $$name /"; \
 	done; done
+
+cross: $(foreach corner,$(CROSS_CORNERS),build/blocks/$(corner)/corner.inc)
+	set -e; for corner in $(CROSS_CORNERS); do \
+	  (cd build/blocks/$$corner && $(NGSPICE) -b $(CURDIR)/bench/blocks/bod_trip.sp > bod_trip.log 2>&1); \
+	  grep -E '^[a-z_]+ *= ' build/blocks/$$corner/bod_trip.log | sed "s/^/$$corner bod_trip /"; \
+	done
 
 clean:
 	rm -rf build
