@@ -29,16 +29,20 @@ corner_fs        := mos_fs res_typ cap_typ dio_tt 27 1.2
 
 BLOCK_DECKS := $(wildcard bench/blocks/*.sp)
 
-.PHONY: powerup test unit signoff blocks cross clean
+.PHONY: install powerup test unit signoff blocks cross clean
 
 # ------------------------------------------------------------------------------
 # Main bench and tests
 # ------------------------------------------------------------------------------
 
-powerup:
+install:
+	.ci/install
+
+powerup: install
 	$(SIGNOFF) sim signoff/por.toml powerup --corner tt -j $(JOBS)
 
-test: unit signoff
+test: install
+	$(MAKE) unit signoff
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
