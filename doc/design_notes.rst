@@ -98,13 +98,19 @@ samples that stopped:
   that the latch never sees a slow edge, kept.
 * 2 fF of estimated wiring on the internal nodes of ``por_out`` and
   ``por_bod``, which stay schematics, kept. Placed in every block, the same
-  loads let all nine failing samples of one set run, but the next full set
-  stopped in others.
+  loads let nine samples that had stopped run through, but the next run of
+  all 30 ``trip`` samples at tt still stopped in two others.
 * ``reltol=1e-3`` stopped fewer runs, but gave a hold latch that set and
   cleared without an input in dip sample 3 at tt, a wrong result, so the
   tolerance stays at 1e-4.
 * trapezoidal integration, ``maxord``, ``itl4``, ``chgtol``, ``trtol``,
   ``abstol``, KLU and smaller maximum steps changed which samples stopped,
   not how many.
+
+A reading of the OSDI loader in ngspice's public source (not of the build
+installed here) shows that the models' own voltage limiting is enabled at
+every Newton iteration, and that a limited step is reported as
+non-convergence. A limiting state that keeps firing after a rejected step
+would give exactly this picture, but that has not been shown on this build.
 
 The rows that these runs leave without a value are in ``signoff/pending``.
