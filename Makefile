@@ -47,8 +47,10 @@ test: install
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff:
-	$(SIGNOFF) run signoff/por.toml -j $(JOBS)
+	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS); done
 
 # ------------------------------------------------------------------------------
 # Block runs, one folder per corner

@@ -114,3 +114,15 @@ non-convergence. A limiting state that keeps firing after a rejected step
 would give exactly this picture, but that has not been shown on this build.
 
 The rows that these runs leave without a value are in ``signoff/pending``.
+
+8. Dip width lost after a runt
+------------------------------
+
+In dip sample 3 at tt (run at ``reltol=1e-3``, see section 7) ``por_n``
+rose for 0.4 us inside the dip before the detector asserted. The dip
+measurement took the width from the first reset pulse, found no recovery of
+``bod_n`` before that short release, and stopped with an error, so the
+restarted width was lost as well. It now takes the width up to the last
+release, from the last recovery of ``bod_n`` before it, and the runt still
+sets ``runt_free`` to 0. The new known-answer test ``test_glitch_before_restart``
+covers it.

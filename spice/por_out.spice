@@ -9,7 +9,7 @@
 
 .subckt por_out vdd vss nbias bod_n sch_n dis por_n
 
-* slow rise of sch_n
+* delayed copy of sch_n
 * One mirror unit (60 nA at tt) discharges 96 fF of MIM from vdd to
 * the NOR threshold in about 1 us, while vcap goes on to empty.
 * The PMOS is strong, so a new rise of vcap is seen at once.
@@ -19,15 +19,16 @@ Xdly_i   dly_a   nbias   vss     vss sg13_lv_nmos w=0.5u  l=40u   ng=1
 Xdly_c   empty_n vss     cap_cmim w=8u l=8u
 
 * sharpen the slow edge of empty_n before it reaches the latch
-Xemp_p1  empty_b empty_n vdd    vdd sg13_lv_pmos w=0.3u  l=0.5u  ng=1
-Xemp_n1  empty_b empty_n vss    vss sg13_lv_nmos w=0.3u  l=0.5u  ng=1
-Xemp_p2  empty   empty_b vdd    vdd sg13_lv_pmos w=0.5u  l=0.13u ng=1
-Xemp_n2  empty   empty_b vss    vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+* empty_sn is active low like empty_n, with an edge of a few ns
+Xemp_p1  empty    empty_n  vdd     vdd sg13_lv_pmos w=0.3u  l=0.5u  ng=1
+Xemp_n1  empty    empty_n  vss     vss sg13_lv_nmos w=0.3u  l=0.5u  ng=1
+Xemp_p2  empty_sn empty    vdd     vdd sg13_lv_pmos w=0.5u  l=0.13u ng=1
+Xemp_n2  empty_sn empty    vss     vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
 
 * latch clear, blocked while bod_n is high
-Xclr_p1  clr_a   empty   vdd     vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+Xclr_p1  clr_a   empty_sn vdd     vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 Xclr_p2  clear   bod_n   clr_a   vdd sg13_lv_pmos w=1u    l=0.13u ng=1
-Xclr_n1  clear   empty   vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+Xclr_n1  clear   empty_sn vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 Xclr_n2  clear   bod_n   vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
 * hold latch, NOR pair
@@ -72,7 +73,7 @@ xw_rsta  rst_a   vss cparasitic c=2f
 xw_rdy   ready   vss cparasitic c=2f
 xw_rdyn  ready_n vss cparasitic c=2f
 xw_dlya  dly_a   vss cparasitic c=2f
-xw_empb  empty_b vss cparasitic c=2f
 xw_emp   empty   vss cparasitic c=2f
+xw_emps  empty_sn vss cparasitic c=2f
 
 .ends por_out
