@@ -108,10 +108,10 @@ samples that stopped:
   not how many.
 
 A reading of the OSDI loader in ngspice's public source (not of the build
-installed here) shows that the models' own voltage limiting is enabled at
-every Newton iteration, and that a limited step is reported as
-non-convergence. A limiting state that keeps firing after a rejected step
-would give exactly this picture, but that has not been shown on this build.
+installed here) shows that a model's own voltage limiting is reported as
+non-convergence, which would give this picture. Neither compiled model used
+here (``psp103.osdi``, ``r3_cmc.osdi``) names a limiting function, though, so
+that is ruled out as the cause.
 
 The rows that these runs leave without a value are in ``signoff/pending``.
 
