@@ -67,18 +67,23 @@ build/blocks/%/corner.inc:
 	  "osdi '$(OSDI)/psp103.osdi'" "osdi '$(OSDI)/psp103_nqs.osdi'" \
 	  "osdi '$(OSDI)/r3_cmc.osdi'" "osdi '$(OSDI)/mosvar.osdi'" > $(@D)/.spiceinit
 
-blocks: $(foreach corner,$(CORNERS),build/blocks/$(corner)/corner.inc)
-	set -e; for corner in $(CORNERS); do for deck in $(BLOCK_DECKS); do \
-	  name=$$(basename $$deck .sp); \
+# run_decks CORNERS DECKS: every deck in every corner's folder; a deck that
+# prints an error or no figure stops the run
+define run_decks
+	set -e; for corner in $(1); do for deck in $(2); do \
+	  name=$$(basename $$deck .sp); log=build/blocks/$$corner/$$name.log; \
 	  (cd build/blocks/$$corner && $(NGSPICE) -b $(CURDIR)/$$deck > $$name.log 2>&1); \
-	  grep -E '^[a-z_]+ *= ' build/blocks/$$corner/$$name.log | sed "s/^/$$corner $$name /"; \
+	  if grep -q -i error $$log || ! grep -q -E '^[a-z_]+ *= ' $$log; then \
+	    echo "$$corner $$name: no figure, see $$log" >&2; exit 1; fi; \
+	  grep -E '^[a-z_]+ *= ' $$log | sed "s/^/$$corner $$name /"; \
 	done; done
+endef
+
+blocks: $(foreach corner,$(CORNERS),build/blocks/$(corner)/corner.inc)
+	$(call run_decks,$(CORNERS),$(BLOCK_DECKS))
 
 cross: $(foreach corner,$(CROSS_CORNERS),build/blocks/$(corner)/corner.inc)
-	set -e; for corner in $(CROSS_CORNERS); do \
-	  (cd build/blocks/$$corner && $(NGSPICE) -b $(CURDIR)/bench/blocks/bod_trip.sp > bod_trip.log 2>&1); \
-	  grep -E '^[a-z_]+ *= ' build/blocks/$$corner/bod_trip.log | sed "s/^/$$corner bod_trip /"; \
-	done
+	$(call run_decks,$(CROSS_CORNERS),bench/blocks/bod_trip.sp)
 
 clean:
 	rm -rf build

@@ -126,3 +126,14 @@ restarted width was lost as well. It now takes the width up to the last
 release, from the last recovery of ``bod_n`` before it, and the runt still
 sets ``runt_free`` to 0. The new known-answer test ``test_glitch_before_restart``
 covers it.
+
+9. Benches behind the circuit
+-----------------------------
+
+Two benches stopped after the detector lost its ``ibod`` tap and the corners
+were run. ``startup`` still passed five nodes to ``por_mirror`` and failed to
+parse, and now passes four. ``ripple`` held the supply at 1.08 V, so the
+corner supply never reached the circuit and sign-off refused the row. It now
+powers up to the corner's supply and then settles at 1.08 V before the
+ripple starts (``signoff sim signoff/por.toml ripple --corner fast_hot``
+gave 99.7 %, schematic).
