@@ -22,14 +22,9 @@ corner_fast_hot  := mos_ff res_bcs cap_bcs dio_ff 70 1.32
 corner_slow_hot  := mos_ss res_wcs cap_wcs dio_ss 70 1.08
 corner_fast_cold := mos_ff res_bcs cap_bcs dio_ff 0  1.32
 
-# NMOS and PMOS moved apart, run once outside CI for the datasheet
-CROSS_CORNERS    := sf fs
-corner_sf        := mos_sf res_typ cap_typ dio_tt 27 1.2
-corner_fs        := mos_fs res_typ cap_typ dio_tt 27 1.2
-
 BLOCK_DECKS := $(wildcard bench/blocks/*.sp)
 
-.PHONY: install powerup test unit signoff blocks cross clean
+.PHONY: install powerup test unit signoff blocks clean
 
 # ------------------------------------------------------------------------------
 # Main bench and tests
@@ -51,6 +46,29 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff:
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS); done
+
+# ------------------------------------------------------------------------------
+# Drawn core, its own rule checks and its picture
+# ------------------------------------------------------------------------------
+
+CORE_GDS := build/gds/por_core.gds
+
+.PHONY: layout rules
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/por_core.py
+	mkdir -p $(@D)
+	$(PYTHON) layout/por_core.py $@
+
+rules: $(CORE_GDS)
+	$(PYTHON) layout/rules.py $(CORE_GDS)
+
+signoff: layout rules
+
+# committed picture, made from the GDS by layout/plot.py
+doc/por_core_layout.png: $(CORE_GDS) layout/plot.py
+	$(PYTHON) layout/plot.py $(CORE_GDS) $@
 
 # ------------------------------------------------------------------------------
 # Block runs, one folder per corner
@@ -82,8 +100,48 @@ endef
 blocks: $(foreach corner,$(CORNERS),build/blocks/$(corner)/corner.inc)
 	$(call run_decks,$(CORNERS),$(BLOCK_DECKS))
 
-cross: $(foreach corner,$(CROSS_CORNERS),build/blocks/$(corner)/corner.inc)
-	$(call run_decks,$(CROSS_CORNERS),bench/blocks/bod_trip.sp)
+# ------------------------------------------------------------------------------
+# Crossings of the specification's ranges, run once outside CI
+# ------------------------------------------------------------------------------
+
+# slow and cold, fast and hot at low supply, passives against transistors,
+# NMOS and PMOS moved apart at both temperatures
+corner_fast_hot_low := mos_ff res_bcs cap_bcs dio_ff 70 1.08
+corner_ss_bcs_cold  := mos_ss res_bcs cap_bcs dio_ss 0  1.08
+corner_ss_bcs_hot   := mos_ss res_bcs cap_bcs dio_ss 70 1.08
+corner_ff_wcs_cold  := mos_ff res_wcs cap_wcs dio_ff 0  1.32
+corner_ff_wcs_hot   := mos_ff res_wcs cap_wcs dio_ff 70 1.32
+corner_sf_cold      := mos_sf res_typ cap_typ dio_tt 0  1.08
+corner_sf_hot       := mos_sf res_typ cap_typ dio_tt 70 1.32
+corner_fs_cold      := mos_fs res_typ cap_typ dio_tt 0  1.08
+corner_fs_hot       := mos_fs res_typ cap_typ dio_tt 70 1.32
+
+CROSSINGS      := slow_cold fast_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold \
+                  ff_wcs_hot sf_cold sf_hot fs_cold fs_hot
+CROSSING_DECKS := bench/blocks/bias_current.sp bench/blocks/delay_leak.sp \
+                  bench/blocks/bod_trip.sp
+
+.PHONY: crossings
+
+crossings: $(foreach corner,$(CROSSINGS),build/blocks/$(corner)/corner.inc)
+	$(call run_decks,$(CROSSINGS),$(CROSSING_DECKS))
+
+# ------------------------------------------------------------------------------
+# Kept run that stops in ngspice at the default trtol and runs through at the
+# configurations' trtol=0.05, outside CI (design notes, section 7)
+# ------------------------------------------------------------------------------
+
+.PHONY: solver-stop
+
+SOLVER_DIR := build/blocks/slow_cold
+
+solver-stop: $(SOLVER_DIR)/corner.inc
+	cd $(SOLVER_DIR) && $(NGSPICE) -b $(CURDIR)/tests/cases/solver_stop.sp > solver_stop.log 2>&1 || true
+	grep -i "timestep too small" $(SOLVER_DIR)/solver_stop.log
+	sed 's/^\.option seed=10 /.option seed=10 trtol=0.05 /' tests/cases/solver_stop.sp > $(SOLVER_DIR)/solver_fixed.sp
+	cd $(SOLVER_DIR) && $(NGSPICE) -b solver_fixed.sp > solver_fixed.log 2>&1
+	! grep -i "timestep too small" $(SOLVER_DIR)/solver_fixed.log
+	grep "^delay_ms" $(SOLVER_DIR)/solver_fixed.log
 
 clean:
 	rm -rf build

@@ -4,8 +4,8 @@
 # ==============================================================================
 """Reads the table that a bench deck writes with wrdata and prints figures.
 
-Usage: measure.py BENCH FILE, where BENCH is powerup, trip, dip, ripple, iq
-or startup.  A relative FILE is taken in $SIGNOFF_DIR when that is set.
+Usage: measure.py BENCH FILE, where BENCH is powerup, trip, dip, middip,
+ripple, iq or startup.  A relative FILE is taken in $SIGNOFF_DIR when that is set.
 Exits non-zero on a missing, garbled or incomplete waveform.
 """
 
@@ -205,6 +205,32 @@ def dip(data):
     return figures
 
 
+def middip(data):
+    """Width after a dip in the delay, against an undipped copy of the reset.
+
+    Both copies see the same ramp and are identical up to the dip, so the
+    power-up width of the copy starts at the fall of the dipped one's bod_n.
+    """
+    time = data["time"]
+    level, por = halves(data, "v(por_n)")
+    _, bod = halves(data, "v(bod_n)")
+    _, ref = halves(data, "v(ref_n)")
+    supply = data["v(vdd)"]
+    floor = [data["v(level)"][0] + 0.08] * len(time)
+
+    start = supply_up(data)
+    crossing = first(crossings(time, bod, level, "fall", start), "power-up fall of bod_n")
+    full = first(crossings(time, ref, level, "rise", crossing), "release of the undipped reset") - crossing
+
+    below = first(crossings(time, supply, floor, "fall", crossing), "supply dip")
+    end = first(crossings(time, supply, floor, "rise", below), "end of the supply dip")
+    rises = crossings(time, por, level, "rise", start)
+    if rises and rises[0] < end:
+        raise MeasureError("por_n released before the end of the dip")
+    release = first(rises, "release after the dip")
+    return {"width_ms": 1e3 * (release - end), "restart_pct": 100.0 * (release - end) / full}
+
+
 def ripple(data):
     time = data["time"]
     start = first(crossings(time, data["v(ripple)"], [0.5] * len(time), "rise"), "start of ripple")
@@ -238,6 +264,7 @@ BENCHES = {
     "powerup": (powerup, ["v(vdd)", "v(bod_n)", "v(por_n)"]),
     "trip": (trip, ["v(vdd)", "v(bod_n)"]),
     "dip": (dip, ["v(vdd)", "v(bod_n)", "v(por_n)", "v(level)"]),
+    "middip": (middip, ["v(vdd)", "v(bod_n)", "v(por_n)", "v(ref_n)", "v(level)"]),
     "ripple": (ripple, ["v(vdd)", "v(por_n)", "v(ripple)"]),
     "iq": (iq, ["v(vdd)", "v(por_n)", "i(vmeter)"]),
     "startup": (startup, ["v(ramp)", "i(vmeter)"]),

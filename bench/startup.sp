@@ -9,15 +9,16 @@ startup: current generator start-up on a supply ramp
 vsupply source 0 pwl(0 0 {ramp} {vdd})
 rsupply source vdd 10
 
-* generator branch through the ammeter, mirror outputs at fixed levels
+* generator branch through the ammeter; the core holds its master
+* diode, with the delay capacitor kept empty by the switch
 vmeter vdd supply 0
-xbias   supply 0 nbias          por_bias
-xmirror vdd    0 nbias 0        por_mirror
+xbias  supply 0 nbias                 por_bias
+xcore  vdd    0 nbias vdd vcap sch_n  por_core
 
 * ramp time for the measurement, not connected to the circuit
 vramp ramp 0 {ramp}
 
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4 trtol=0.05 rshunt=1e12
 .tran 0.1u {ramp + 300u} 0 {ramp / 200}
 
 .control

@@ -5,9 +5,10 @@
 Design notes
 ============
 
-Each note gives a failure met while the first cut was built, its cause and
-its fix. Figures come from the schematic. A note names the run that showed
-the failure. Block runs were made by hand with the decks under ``bench/blocks``
+Each note gives a failure met while the design was built, its cause and
+its fix. Figures come from the schematic, and from 11 on with the core
+extracted from its layout where the whole reset was run. A note names the
+run that showed the failure. Block runs were made by hand with the decks under ``bench/blocks``
 or with short development decks that are not kept, and bench runs with
 ``signoff sim signoff/por.toml BENCH --corner CORNER``.
 
@@ -86,34 +87,83 @@ is now shorted, for 48 to 60 mV.
 7. Transient runs stopping with "timestep too small"
 ----------------------------------------------------
 
-Whole-reset transients stop at a latch or trigger transition in part of the
-mismatch samples, with ngspice reporting "timestep too small" and trouble at
-``vdd``. Every small change of the circuit or of the options moves which
-samples stop, so the cause has not been isolated. What was tried, on the
-samples that stopped:
+Whole-reset transients stop at a regenerative transition (the detector's
+flip, the Schmitt trigger at the end of the delay, the hold latch) in part
+of the runs, with ngspice reporting "timestep too small" and trouble at
+``vdd``. The node named is only the first that fails the convergence test.
 
-* ``rshunt=1e12`` on every node, kept.
-* MOS capacitors replaced by MIM capacitors, kept.
-* ``bod_n`` and the latch's clear input sharpened by extra inverters, so
-  that the latch never sees a slow edge, kept.
-* 2 fF of estimated wiring on the internal nodes of ``por_out`` and
-  ``por_bod``, which stay schematics, kept. Placed in every block, the same
-  loads let nine samples that had stopped run through, but the next run of
-  all 30 ``trip`` samples at tt still stopped in two others.
-* ``reltol=1e-3`` stopped fewer runs, but gave a hold latch that set and
-  cleared without an input in dip sample 3 at tt, a wrong result, so the
-  tolerance stays at 1e-4.
-* trapezoidal integration, ``maxord``, ``itl4``, ``chgtol``, ``trtol``,
-  ``abstol``, KLU and smaller maximum steps changed which samples stopped,
-  not how many.
+Cause. A stopped run was followed in gdb through the evaluations of
+``psp103.osdi`` (a run of ``trip`` at tt that had stopped). The step that
+crosses the transition starts Newton from the previous time point, far from
+the new solution, and the iterates grow until the model returns NaN within
+about 15 iterations. ngspice then rejects the step, divides it by 8 and
+tries again, but the OSDI devices are evaluated at the node voltages of the
+last, failed iterate and get no predicted starting point, so every retry
+starts from NaN. The step shrinks to 2.5e-18 s, where the capacitors alone
+would make the Newton iteration converge from any sane start. PSP103 as
+compiled for the kit has no voltage limiting (``$limit`` appears nowhere in
+the kit's ``psp103`` Verilog-A sources, read here), so nothing keeps the
+first iterates in range. The gate-current model takes part: with
+``swigate = 0`` in a scratch copy of the kit's lv parameter
+file, none of 59 stopped runs stopped, but that current is physical and the
+kit's model is used as it is. The failure thus needs a large first step
+into a transition, a model with no limiting, and a restart from the failed
+iterate.
 
-A reading of the OSDI loader in ngspice's public source (not of the build
-installed here) shows that a model's own voltage limiting is reported as
-non-convergence, which would give this picture. Neither compiled model used
-here (``psp103.osdi``, ``r3_cmc.osdi``) names a limiting function, though, so
-that is ruled out as the cause.
+Attempts, each counted on the 30 ``trip`` seeds at tt or on those of them
+that had stopped with the circuit of that time (19, and 21 for tries 10
+and 11). Try 11 also ran the 31 other runs that had stopped, and try 12
+all 102 runs of both configurations that had stopped:
 
-The rows that these runs leave without a value are in ``signoff/pending``.
+=====  ===============================================  ====================  ==========================================
+Try    Change                                           Stopped runs          Kept
+=====  ===============================================  ====================  ==========================================
+0      none, circuit of that time                       19 of 30
+1      devices over 10 um as series stacks of units     6 of 30 to 18 of 30   yes, the model's L range and the layout
+2      ``cshunt=1e-14`` in the configuration            8 of 30               no, hysteresis moved 2.3 mV (6 %)
+3      ``cshunt=1e-14`` and 0.5 us maximum step         3 of 19               no, as 2
+4      ``cshunt=1e-14`` and 0.2 us maximum step         2 of 19               no, as 2, and six times the run time
+5      ``cshunt=1e-13``                                 1 of 19               no, 100 fF on every node
+6      ``trtol=1``                                      5 of 19               no
+7      ``abstol=1e-9``, ``cshunt=1e-14``                5 of 19               no
+8      KLU in place of the sparse solver                12 of 19              no
+9      KLU, ``cshunt=1e-14``                            6 of 19               no
+10     ``por_bod`` stacks merged into single devices    17 of 21              no, scratch copy only
+11     ``trtol=0.1``                                    1 of 31, 0 of 21      no, two 10 ms power-up runs still stopped
+12     ``trtol=0.05``                                   0 of 102              yes
+=====  ===============================================  ====================  ==========================================
+
+Fix. The configurations now set ``trtol=0.05`` (the default is 7). The
+truncation-error control then shortens the step as soon as a node starts
+to move towards a transition, so each Newton iteration starts near its
+solution and the model is never evaluated far out of range. Every one of
+the 102 runs that had stopped in ``signoff run`` of both configurations ran
+through, in 6.3 minutes on eight workers.
+
+The tighter tolerance moves some figures by more than 0.5 %, because the
+default one was not converged. The table below compares five settings on
+four runs that had finished before. ``trtol=0.05`` agrees within 0.02 % with
+``trtol=0.02`` and with ``trtol=0.1`` at a 0.1 us maximum step, while the
+default tolerance at a 0.1 us maximum step does not. The thresholds of the
+``trip`` seeds moved by at most 0.02 %, their hysteresis by at most 0.5 %,
+and the core delay by at most 0.4 %.
+
+==========================================  =======  =================  ===========  ===========  ======================
+Figure                                      Default  Default, 0.1 us    trtol 0.05   trtol 0.02   trtol 0.1, 0.1 us
+==========================================  =======  =================  ===========  ===========  ======================
+``dip`` tt sample 3, assertion (us)         0.701    0.691              0.795        0.795        0.795
+``dip`` tt sample 3, width (ms)             1.202    1.207              1.210        1.210        1.210
+``dip`` fast_hot, 5 us at 0.70 V, assertion 0.374    0.368              0.419        0.419        0.419
+``powerup`` fast_cold, 10 us, width (ms)    0.792    0.798              0.800        0.800        0.800
+``powerup`` tt, 10 us, width (ms)           1.221    1.225              1.228        1.228        1.228
+==========================================  =======  =================  ===========  ===========  ======================
+
+Earlier tries (trapezoidal integration, ``maxord``, ``itl4`` up to 1000,
+``gmin``, bypass, ``rshunt``, ideal resistors, supply decoupling,
+``reltol=1e-3``) only moved which seeds stopped, and ``reltol=1e-3`` gave a
+wrong latch state in one dip sample. ``tests/cases/solver_stop.sp`` keeps
+one stopped run (the core at slow_cold, sample 10, at the default
+tolerance), and ``make solver-stop`` shows that it still stops there.
 
 8. Dip width lost after a runt
 ------------------------------
@@ -137,3 +187,94 @@ corner supply never reached the circuit and sign-off refused the row. It now
 powers up to the corner's supply and then settles at 1.08 V before the
 ripple starts (``signoff sim signoff/por.toml ripple --corner fast_hot``
 gave 99.7 %, schematic).
+
+10. Trip at fs below the window
+-------------------------------
+
+The first cut set the detector's reference current through a PMOS diode.
+At fs the fast comparator NMOS lowers the trip and the slow PMOS diode
+lowers the reference current, so both moved the same way, and the falling
+trip was 0.740 V (``make cross``, since folded into ``make crossings``).
+The reference current is now set by 45 units of 50 um rhigh over an NMOS
+diode (four 2.7/10 um units) and mirrored 1:1 to the comparator by an NMOS
+and a PMOS mirror, so the comparator follows its own device type and the
+PMOS only mirrors. With 0.5/20 um PMOS
+units the mirror ran out of drain voltage and the trip moved with the PMOS
+corner again, so the units are 2/6 um. ``make crossings`` now gives a
+falling trip of 0.934 and 0.971 V at sf (0 and 70 C) and 0.804 and
+0.827 V at fs, with releases up to 1.016 V (schematic, no mismatch).
+
+The comparator NMOS stays at 24 um2 (four 0.6/10 um units), since its
+gate loads the 1.45 MOhm divider tap. At 216 um2 the tap lagged a 5 us dip
+to 0.70 V by about 4 us and ``bod_n`` never rose (``dip`` at tt).
+
+11. Detector released at 0.38 V on a fast ramp
+----------------------------------------------
+
+With the new reference, ``powerup`` on the 10 us ramp at tt failed to
+measure: ``bod_n`` rose to 0.11 V with the supply and fell again at 0.38 V,
+so the reset had no rising threshold crossing, and ``dip`` could not find
+its power-up release. The reference node carries about 1.8 pF of mirror
+gates behind 6 MOhm of rhigh, about 11 us, so on a 10 us ramp the PMOS
+mirror has no current yet and the comparator holds ``cmp`` low. The 45 fF
+MIM on ``cmp`` now goes to vdd, not vss, and lifts ``cmp`` with the ramp.
+``powerup`` on the 10 us ramp now gives 0.80 to 1.95 ms over the five
+corners with a correct sequence, and ``dip`` at tt asserts 0.79 us after
+the supply falls below 0.78 V (``signoff run signoff/por.toml``, schematic
+detector, extracted core).
+
+12. Clear timer counted from the empty capacitor
+------------------------------------------------
+
+The clear delay of ``por_out`` ran whenever ``sch_n`` was high. During the
+power-up delay it had long expired, so a dip in the middle of the delay
+cleared the hold latch as soon as ``bod_n`` fell, after only part of the
+discharge. The timer is now held reset while ``bod_n`` is high, by a PMOS
+on ``empty_n`` and a series NMOS in its discharge path, both driven by the
+inverse of ``bod_n``, so it counts from the end of the dip. Its capacitor
+is four times larger (384 fF), about 4 us at tt, over five switch time
+constants at the fast corners. The own row ``mid_delay_restart`` (a 1 us
+dip to 0.70 V 0.4 ms into the delay) gives 99.9 to 100.1 % at the five
+corners (``signoff run signoff/por.toml``).
+
+13. Drawn core
+--------------
+
+The core is drawn by ``layout/por_core.py`` and passes the kit's DRC deck
+and LVS in ``signoff run signoff/por_core.toml``, with 162 fF of extracted
+wiring on 10,691 um2. Two failures were met on the way. The first rule
+script measured the space beside a wide line with shielding on, so two
+wide lines side by side hid each other and a short space passed; the
+kit's Metal2 wide-space check has the same blind spot. Shielding is now
+off, and a test case with two wide lines covers it. Dummy gates first sat
+closer to the first mirror unit than the poly space allows where the gate
+contacts are, so a 1 um gap is now left between dummy and unit.
+
+The locked row ``core_delay`` describes the trigger output as rising. The
+trigger inverts, so ``bench/core.sp`` times the fall of ``sch_n``, which is
+the same event.
+
+14. Detector against the rhigh corner, and leakage into vcap
+------------------------------------------------------------
+
+``make crossings`` runs the passives against the transistors. With rhigh
+at bcs under ss MOS the falling trip is 1.089 V at 0 C and 1.179 V at 70 C,
+and with rhigh at wcs under ff MOS 0.686 and 0.675 V, outside the 0.78 to
+1.00 V window. The reference current is set by rhigh, and the locked
+corners pair the rhigh corner with the MOS corner so that the two offset
+each other. A mend needs a reference whose current does not follow the
+sheet resistance, and it is listed in ``signoff/pending`` until then.
+
+``bench/blocks/delay_leak.sp`` now holds vcap just below VSPH on an idle
+copy of the whole core, so it measures the switch, the idle PMOS output
+unit and the trigger's gates together: 3.34 % of the charging current at
+fast_hot and 2.46 % at fast_cold (``make blocks``), and 3.37 % at ff MOS
+with wcs passives and 70 C (``make crossings``). In scratch copies of that
+deck at fast_hot, feeding the trigger from an ideal copy of vcap took the
+leakage from 268 pA down to 12.6 pA in the charging direction, and
+removing the switch's upper device changed it by 3 pA. So the switch
+leaks about 0.04 % of the charging current, well inside the plan's 2 %,
+and the rest is the gate current of the trigger's 16 um2 of input gates.
+It pulls vcap down, which lengthens the shortest widths a little, and the
+widths measured by ``powerup`` include it.
+

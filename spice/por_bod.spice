@@ -1,111 +1,155 @@
 * ==================================================================
 * por_bod.spice
-* Brown-out detector: rhigh divider, NMOS comparator, rhigh bias
+* Brown-out detector, NMOS comparator on an NMOS reference
 * ==================================================================
 
-* The comparator NMOS sees a fixed share k of the supply and sinks
-* against a PMOS current set by an rhigh resistor. The trip is the
-* supply at which k * vdd reaches the NMOS's Vgs at that current:
-*   trip = Vgs_n(Iref) / k,  Iref = (vdd - Vsg_p) / Rref
-* The NMOS runs in strong inversion, so its Vgs follows Iref. Iref
-* rises from slow to fast (rhigh wcs to bcs) and from cold to hot
-* (rhigh falls by about 15 % over 0 to 70 C), which offsets the fall
-* of the NMOS threshold in both directions, and the divider ratio
-* has no first-order process or temperature term.
-* bod_n is high while the supply is below the trip. It needs no
-* bias from the generator, so it is valid from about 0.5 V.
+* The comparator NMOS sees k * vdd and sinks against a PMOS copy of
+* a reference current set by rhigh over an NMOS diode:
+*   k * trip = Vgs_cmp(Iref),  Iref = (trip - Vgs_ref) / Rref
+* A slow NMOS raises the diode's Vgs too, which lowers Iref and pulls
+* the comparator's Vgs back, and the wcs rhigh of the slow corners
+* lowers Iref further. The PMOS only mirrors, so its corner drops out
+* to first order. bod_n is high while the supply is below the trip,
+* and needs no bias from the generator.
 
 .subckt por_bod vdd vss bod_n
 
-* divider, 20 + 11 units of 50 um rhigh and two half units, 0.5 um wide
-* k = 12/32 with the supply good, 11.5/31.5 while bod_n is high. The
-* trip's own slope with Iref multiplies the 2.7 % step about 2.4
-* times, for a release about 60 mV above the falling trip.
-Xrt0  vdd   dt1   vss rhigh w=0.5u l=50u
-Xrt1  dt1   dt2   vss rhigh w=0.5u l=50u
-Xrt2  dt2   dt3   vss rhigh w=0.5u l=50u
-Xrt3  dt3   dt4   vss rhigh w=0.5u l=50u
-Xrt4  dt4   dt5   vss rhigh w=0.5u l=50u
-Xrt5  dt5   dt6   vss rhigh w=0.5u l=50u
-Xrt6  dt6   dt7   vss rhigh w=0.5u l=50u
-Xrt7  dt7   dt8   vss rhigh w=0.5u l=50u
-Xrt8  dt8   dt9   vss rhigh w=0.5u l=50u
-Xrt9  dt9   dt10  vss rhigh w=0.5u l=50u
-Xrt10 dt10  dt11  vss rhigh w=0.5u l=50u
-Xrt11 dt11  dt12  vss rhigh w=0.5u l=50u
-Xrt12 dt12  dt13  vss rhigh w=0.5u l=50u
-Xrt13 dt13  dt14  vss rhigh w=0.5u l=50u
-Xrt14 dt14  dt15  vss rhigh w=0.5u l=50u
-Xrt15 dt15  dt16  vss rhigh w=0.5u l=50u
-Xrt16 dt16  dt17  vss rhigh w=0.5u l=50u
-Xrt17 dt17  dt18  vss rhigh w=0.5u l=50u
-Xrt18 dt18  dt19  vss rhigh w=0.5u l=50u
-Xrt19 dt19  tap   vss rhigh w=0.5u l=50u
-Xrb0  tap   db1   vss rhigh w=0.5u l=50u
-Xrb1  db1   db2   vss rhigh w=0.5u l=50u
-Xrb2  db2   db3   vss rhigh w=0.5u l=50u
-Xrb3  db3   db4   vss rhigh w=0.5u l=50u
-Xrb4  db4   db5   vss rhigh w=0.5u l=50u
-Xrb5  db5   db6   vss rhigh w=0.5u l=50u
-Xrb6  db6   db7   vss rhigh w=0.5u l=50u
-Xrb7  db7   db8   vss rhigh w=0.5u l=50u
-Xrb8  db8   db9   vss rhigh w=0.5u l=50u
-Xrb9  db9   db10  vss rhigh w=0.5u l=50u
-Xrb10 db10  db11  vss rhigh w=0.5u l=50u
-Xrb11 db11  dh    vss rhigh w=0.5u l=25u
-Xrb12 dh    vss   vss rhigh w=0.5u l=25u
+* divider, 23 + 17 units of 50 um rhigh and a 35 um hysteresis unit
+* k = 17.7/40.7 with the supply good, 17/40 while bod_n is high
+Xrdt0   vdd    dt1    vss rhigh w=0.5u l=50u
+Xrdt1   dt1    dt2    vss rhigh w=0.5u l=50u
+Xrdt2   dt2    dt3    vss rhigh w=0.5u l=50u
+Xrdt3   dt3    dt4    vss rhigh w=0.5u l=50u
+Xrdt4   dt4    dt5    vss rhigh w=0.5u l=50u
+Xrdt5   dt5    dt6    vss rhigh w=0.5u l=50u
+Xrdt6   dt6    dt7    vss rhigh w=0.5u l=50u
+Xrdt7   dt7    dt8    vss rhigh w=0.5u l=50u
+Xrdt8   dt8    dt9    vss rhigh w=0.5u l=50u
+Xrdt9   dt9    dt10   vss rhigh w=0.5u l=50u
+Xrdt10  dt10   dt11   vss rhigh w=0.5u l=50u
+Xrdt11  dt11   dt12   vss rhigh w=0.5u l=50u
+Xrdt12  dt12   dt13   vss rhigh w=0.5u l=50u
+Xrdt13  dt13   dt14   vss rhigh w=0.5u l=50u
+Xrdt14  dt14   dt15   vss rhigh w=0.5u l=50u
+Xrdt15  dt15   dt16   vss rhigh w=0.5u l=50u
+Xrdt16  dt16   dt17   vss rhigh w=0.5u l=50u
+Xrdt17  dt17   dt18   vss rhigh w=0.5u l=50u
+Xrdt18  dt18   dt19   vss rhigh w=0.5u l=50u
+Xrdt19  dt19   dt20   vss rhigh w=0.5u l=50u
+Xrdt20  dt20   dt21   vss rhigh w=0.5u l=50u
+Xrdt21  dt21   dt22   vss rhigh w=0.5u l=50u
+Xrdt22  dt22   tap    vss rhigh w=0.5u l=50u
+Xrdb0   tap    db1    vss rhigh w=0.5u l=50u
+Xrdb1   db1    db2    vss rhigh w=0.5u l=50u
+Xrdb2   db2    db3    vss rhigh w=0.5u l=50u
+Xrdb3   db3    db4    vss rhigh w=0.5u l=50u
+Xrdb4   db4    db5    vss rhigh w=0.5u l=50u
+Xrdb5   db5    db6    vss rhigh w=0.5u l=50u
+Xrdb6   db6    db7    vss rhigh w=0.5u l=50u
+Xrdb7   db7    db8    vss rhigh w=0.5u l=50u
+Xrdb8   db8    db9    vss rhigh w=0.5u l=50u
+Xrdb9   db9    db10   vss rhigh w=0.5u l=50u
+Xrdb10  db10   db11   vss rhigh w=0.5u l=50u
+Xrdb11  db11   db12   vss rhigh w=0.5u l=50u
+Xrdb12  db12   db13   vss rhigh w=0.5u l=50u
+Xrdb13  db13   db14   vss rhigh w=0.5u l=50u
+Xrdb14  db14   db15   vss rhigh w=0.5u l=50u
+Xrdb15  db15   db16   vss rhigh w=0.5u l=50u
+Xrdb16  db16   dh     vss rhigh w=0.5u l=50u
+Xrdh    dh     vss    vss rhigh w=0.5u l=35u
 
-* hysteresis switch, shorts the lowest half unit while bod_n is high
-Xhys  dh   bod_n vss   vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+* hysteresis switch, shorts the 35 um unit while bod_n is high
+Xhys    dh     bod_n  vss    vss  sg13_lv_nmos w=0.5u l=0.5u ng=1
 
-* reference current, 28 units of 50 um rhigh under a PMOS diode
-* About 0.17 uA at 1.2 V and tt; 0.11 uA at the trip
-Xrr0  pref  dr1   vss rhigh w=0.5u l=50u
-Xrr1  dr1   dr2   vss rhigh w=0.5u l=50u
-Xrr2  dr2   dr3   vss rhigh w=0.5u l=50u
-Xrr3  dr3   dr4   vss rhigh w=0.5u l=50u
-Xrr4  dr4   dr5   vss rhigh w=0.5u l=50u
-Xrr5  dr5   dr6   vss rhigh w=0.5u l=50u
-Xrr6  dr6   dr7   vss rhigh w=0.5u l=50u
-Xrr7  dr7   dr8   vss rhigh w=0.5u l=50u
-Xrr8  dr8   dr9   vss rhigh w=0.5u l=50u
-Xrr9  dr9   dr10  vss rhigh w=0.5u l=50u
-Xrr10 dr10  dr11  vss rhigh w=0.5u l=50u
-Xrr11 dr11  dr12  vss rhigh w=0.5u l=50u
-Xrr12 dr12  dr13  vss rhigh w=0.5u l=50u
-Xrr13 dr13  dr14  vss rhigh w=0.5u l=50u
-Xrr14 dr14  dr15  vss rhigh w=0.5u l=50u
-Xrr15 dr15  dr16  vss rhigh w=0.5u l=50u
-Xrr16 dr16  dr17  vss rhigh w=0.5u l=50u
-Xrr17 dr17  dr18  vss rhigh w=0.5u l=50u
-Xrr18 dr18  dr19  vss rhigh w=0.5u l=50u
-Xrr19 dr19  dr20  vss rhigh w=0.5u l=50u
-Xrr20 dr20  dr21  vss rhigh w=0.5u l=50u
-Xrr21 dr21  dr22  vss rhigh w=0.5u l=50u
-Xrr22 dr22  dr23  vss rhigh w=0.5u l=50u
-Xrr23 dr23  dr24  vss rhigh w=0.5u l=50u
-Xrr24 dr24  dr25  vss rhigh w=0.5u l=50u
-Xrr25 dr25  dr26  vss rhigh w=0.5u l=50u
-Xrr26 dr26  dr27  vss rhigh w=0.5u l=50u
-Xrr27 dr27  vss   vss rhigh w=0.5u l=50u
+* reference, 45 units of 50 um rhigh over an NMOS diode of 2.7/40 um
+* The diode's Vgs (about 0.26 V at tt) moves little with the supply,
+* so the comparator sees most of the supply's rise.
+Xrrf0   vdd    rf1    vss rhigh w=0.5u l=50u
+Xrrf1   rf1    rf2    vss rhigh w=0.5u l=50u
+Xrrf2   rf2    rf3    vss rhigh w=0.5u l=50u
+Xrrf3   rf3    rf4    vss rhigh w=0.5u l=50u
+Xrrf4   rf4    rf5    vss rhigh w=0.5u l=50u
+Xrrf5   rf5    rf6    vss rhigh w=0.5u l=50u
+Xrrf6   rf6    rf7    vss rhigh w=0.5u l=50u
+Xrrf7   rf7    rf8    vss rhigh w=0.5u l=50u
+Xrrf8   rf8    rf9    vss rhigh w=0.5u l=50u
+Xrrf9   rf9    rf10   vss rhigh w=0.5u l=50u
+Xrrf10  rf10   rf11   vss rhigh w=0.5u l=50u
+Xrrf11  rf11   rf12   vss rhigh w=0.5u l=50u
+Xrrf12  rf12   rf13   vss rhigh w=0.5u l=50u
+Xrrf13  rf13   rf14   vss rhigh w=0.5u l=50u
+Xrrf14  rf14   rf15   vss rhigh w=0.5u l=50u
+Xrrf15  rf15   rf16   vss rhigh w=0.5u l=50u
+Xrrf16  rf16   rf17   vss rhigh w=0.5u l=50u
+Xrrf17  rf17   rf18   vss rhigh w=0.5u l=50u
+Xrrf18  rf18   rf19   vss rhigh w=0.5u l=50u
+Xrrf19  rf19   rf20   vss rhigh w=0.5u l=50u
+Xrrf20  rf20   rf21   vss rhigh w=0.5u l=50u
+Xrrf21  rf21   rf22   vss rhigh w=0.5u l=50u
+Xrrf22  rf22   rf23   vss rhigh w=0.5u l=50u
+Xrrf23  rf23   rf24   vss rhigh w=0.5u l=50u
+Xrrf24  rf24   rf25   vss rhigh w=0.5u l=50u
+Xrrf25  rf25   rf26   vss rhigh w=0.5u l=50u
+Xrrf26  rf26   rf27   vss rhigh w=0.5u l=50u
+Xrrf27  rf27   rf28   vss rhigh w=0.5u l=50u
+Xrrf28  rf28   rf29   vss rhigh w=0.5u l=50u
+Xrrf29  rf29   rf30   vss rhigh w=0.5u l=50u
+Xrrf30  rf30   rf31   vss rhigh w=0.5u l=50u
+Xrrf31  rf31   rf32   vss rhigh w=0.5u l=50u
+Xrrf32  rf32   rf33   vss rhigh w=0.5u l=50u
+Xrrf33  rf33   rf34   vss rhigh w=0.5u l=50u
+Xrrf34  rf34   rf35   vss rhigh w=0.5u l=50u
+Xrrf35  rf35   rf36   vss rhigh w=0.5u l=50u
+Xrrf36  rf36   rf37   vss rhigh w=0.5u l=50u
+Xrrf37  rf37   rf38   vss rhigh w=0.5u l=50u
+Xrrf38  rf38   rf39   vss rhigh w=0.5u l=50u
+Xrrf39  rf39   rf40   vss rhigh w=0.5u l=50u
+Xrrf40  rf40   rf41   vss rhigh w=0.5u l=50u
+Xrrf41  rf41   rf42   vss rhigh w=0.5u l=50u
+Xrrf42  rf42   rf43   vss rhigh w=0.5u l=50u
+Xrrf43  rf43   rf44   vss rhigh w=0.5u l=50u
+Xrrf44  rf44   nref   vss rhigh w=0.5u l=50u
+Xnd0    nref   nref  nd1    vss  sg13_lv_nmos w=2.7u l=10u ng=1
+Xnd1    nd1    nref  nd2    vss  sg13_lv_nmos w=2.7u l=10u ng=1
+Xnd2    nd2    nref  nd3    vss  sg13_lv_nmos w=2.7u l=10u ng=1
+Xnd3    nd3    nref  vss    vss  sg13_lv_nmos w=2.7u l=10u ng=1
 
-* PMOS mirror, 2:1, units of 0.5/8 um
-* Strong inversion, so the output follows the diode's current
-Xpd0  pref pref vdd   vdd sg13_lv_pmos w=0.5u l=8u ng=1
-Xpd1  pref pref vdd   vdd sg13_lv_pmos w=0.5u l=8u ng=1
-Xpo   cmp  pref vdd   vdd sg13_lv_pmos w=0.5u l=8u ng=1
+* NMOS and PMOS mirrors, 1:1
+* Units of 2/6 um keep Vsg near 0.48 V at the trip, which leaves the
+* NMOS mirror about 0.4 V of drain. With 0.5/20 um PMOS the trip moved
+* with the PMOS corner again (design notes).
+Xnm0    pref   nref  nm1    vss  sg13_lv_nmos w=2.7u l=10u ng=1
+Xnm1    nm1    nref  nm2    vss  sg13_lv_nmos w=2.7u l=10u ng=1
+Xnm2    nm2    nref  nm3    vss  sg13_lv_nmos w=2.7u l=10u ng=1
+Xnm3    nm3    nref  vss    vss  sg13_lv_nmos w=2.7u l=10u ng=1
+Xpd0    pref   pref  pd1    vdd  sg13_lv_pmos w=2u l=6u ng=1
+Xpd1    pd1    pref  pd2    vdd  sg13_lv_pmos w=2u l=6u ng=1
+Xpd2    pd2    pref  pd3    vdd  sg13_lv_pmos w=2u l=6u ng=1
+Xpd3    pd3    pref  vdd    vdd  sg13_lv_pmos w=2u l=6u ng=1
+Xpo0    cmp    pref  po1    vdd  sg13_lv_pmos w=2u l=6u ng=1
+Xpo1    po1    pref  po2    vdd  sg13_lv_pmos w=2u l=6u ng=1
+Xpo2    po2    pref  po3    vdd  sg13_lv_pmos w=2u l=6u ng=1
+Xpo3    po3    pref  vdd    vdd  sg13_lv_pmos w=2u l=6u ng=1
 
-* comparator NMOS
-* 0.5/44 um runs at an overdrive of about 0.2 V, where its Vgs rises
-* with Iref as fast as its threshold falls with temperature; 22 um2
-* holds the offset near 2 mV sigma
-Xcmp  cmp  tap  vss   vss sg13_lv_nmos w=0.5u l=44u ng=1
+* comparator NMOS, 0.6/40 um as four units
+* Under a quarter of the diode's W/L, so at the trip its Vgs is about
+* 0.11 V above the diode's and follows Iref. That is where the wcs
+* rhigh of the slow corners offsets the slow threshold. Its gate loads
+* the 1.45 MOhm tap, so the area stops at 24 um2: at 216 um2 the tap
+* lagged a 5 us dip to 0.70 V by about 4 us and bod_n never rose.
+Xcm0    cmp    tap   cm1    vss  sg13_lv_nmos w=0.6u l=10u ng=1
+Xcm1    cm1    tap   cm2    vss  sg13_lv_nmos w=0.6u l=10u ng=1
+Xcm2    cm2    tap   cm3    vss  sg13_lv_nmos w=0.6u l=10u ng=1
+Xcm3    cm3    tap   vss    vss  sg13_lv_nmos w=0.6u l=10u ng=1
 
-* comparator load, 45 fF of MIM
-* Slows the snap of the hysteresis loop and filters supply ripple;
-* still charges in about 0.4 us at 0.70 V. A MOS capacitor here made
-* the transient solver stall at the trip (design notes).
-Xccmp cmp  vss  cap_cmim w=5.5u l=5.5u
+* comparator load, 45 fF of MIM to vdd
+* Slows the snap of the hysteresis loop and filters supply ripple.
+* Tied to vdd, it lifts cmp with a fast supply ramp, so bod_n is high
+* while the reference (1.8 pF of mirror gates behind 6 MOhm, about
+* 11 us) still lags. Tied to vss, cmp stayed low on a 10 us ramp and
+* bod_n fell at 0.38 V. A MOS capacitor here made the transient solver
+* stall at the trip (design notes).
+Xccmp cmp  vdd  cap_cmim w=5.5u l=5.5u
 
 * output: cmp is high while the supply is low
 * The first inverter is long, to limit its current while cmp moves.
@@ -127,5 +171,6 @@ xw_cmp2  cmp2    vss cparasitic c=2f
 xw_cmp3  cmp3    vss cparasitic c=2f
 xw_dh    dh      vss cparasitic c=2f
 xw_pref  pref    vss cparasitic c=2f
+xw_nref  nref    vss cparasitic c=2f
 
 .ends por_bod

@@ -5,18 +5,27 @@
 
 * A dip shorter than the capacitor discharge must still restart the
 * full delay. bod_n therefore sets a hold latch that keeps the switch
-* on until sch_n has been high for about 1 us, and vcap is empty.
+* on until the supply has been good and vcap empty for about 4 us.
 
 .subckt por_out vdd vss nbias bod_n sch_n dis por_n
 
-* delayed copy of sch_n
-* One mirror unit (60 nA at tt) discharges 96 fF of MIM from vdd to
-* the NOR threshold in about 1 us, while vcap goes on to empty.
-* The PMOS is strong, so a new rise of vcap is seen at once.
+* clear timer, delayed copy of sch_n
+* One mirror unit of four (60 nA at tt) discharges 384 fF of MIM from
+* vdd to the inverter threshold in about 4 us (1.8 us at fast_hot),
+* over five switch time constants. The timer is held reset while bod_n
+* is high, so it counts from the end of a dip and not from the empty
+* capacitor. The PMOS are strong, so a new rise of vcap is seen at once.
+Xbdb_p   bod_b   bod_n   vdd     vdd sg13_lv_pmos w=0.5u  l=0.13u ng=1
+Xbdb_n   bod_b   bod_n   vss     vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
 Xdly_p   empty_n sch_n   vdd     vdd sg13_lv_pmos w=1u    l=0.13u ng=1
-Xdly_n   empty_n sch_n   dly_a   vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
-Xdly_i   dly_a   nbias   vss     vss sg13_lv_nmos w=0.5u  l=40u   ng=1
-Xdly_c   empty_n vss     cap_cmim w=8u l=8u
+Xdly_r   empty_n bod_b   vdd     vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+Xdly_n   empty_n sch_n   dly_b   vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+Xdly_e   dly_b   bod_b   dly_a   vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+Xdly_i0  dly_a   nbias   dly_i1  vss sg13_lv_nmos w=0.5u  l=10u   ng=1
+Xdly_i1  dly_i1  nbias   dly_i2  vss sg13_lv_nmos w=0.5u  l=10u   ng=1
+Xdly_i2  dly_i2  nbias   dly_i3  vss sg13_lv_nmos w=0.5u  l=10u   ng=1
+Xdly_i3  dly_i3  nbias   vss     vss sg13_lv_nmos w=0.5u  l=10u   ng=1
+Xdly_c   empty_n vss     cap_cmim w=16u l=16u
 
 * sharpen the slow edge of empty_n before it reaches the latch
 * empty_sn is active low like empty_n, with an edge of a few ns
@@ -73,6 +82,8 @@ xw_rsta  rst_a   vss cparasitic c=2f
 xw_rdy   ready   vss cparasitic c=2f
 xw_rdyn  ready_n vss cparasitic c=2f
 xw_dlya  dly_a   vss cparasitic c=2f
+xw_dlyb  dly_b   vss cparasitic c=2f
+xw_bodb  bod_b   vss cparasitic c=2f
 xw_emp   empty   vss cparasitic c=2f
 xw_emps  empty_sn vss cparasitic c=2f
 

@@ -154,6 +154,45 @@ class Dip(unittest.TestCase):
         self.assertLess(figures["restart_pct"], 1.0)
 
 
+class MidDelayDip(unittest.TestCase):
+    def case(self, release, reference=1.208e-3):
+        # power-up fall of bod_n at 8 us, dip to 0.7 V from 0.4 to 0.402 ms
+        def supply(t):
+            return piecewise([(0, 0), (10e-6, 1.2), (0.4e-3, 1.2), (0.401e-3, 0.7),
+                              (0.4012e-3, 0.7), (0.4022e-3, 1.2), (1, 1.2)], t)
+
+        def quiet(t):
+            return ramp_supply(t)
+
+        def bod(t):
+            return supply(t) if t < 8e-6 or 0.4008e-3 <= t < 0.4025e-3 else 0.0
+
+        def por(t):
+            return supply(t) if t >= release else 0.0
+
+        def ref(t):
+            return quiet(t) if t >= reference else 0.0
+
+        data = table(0.2e-6, 3e-3, vdd=supply, bod_n=bod, por_n=por, ref_n=ref)
+        data["v(level)"] = [0.7] * len(data["time"])
+        return data
+
+    def test_full_restart(self):
+        # supply back above 0.78 V at 0.40206 ms; 1.1 ms after it of 1.2 ms
+        figures = measure.middip(self.case(release=1.50206e-3))
+        self.assertAlmostEqual(figures["width_ms"], 1.1, delta=0.002)
+        self.assertAlmostEqual(figures["restart_pct"], 100 * 1.1 / 1.2, delta=0.2)
+
+    def test_timer_from_the_capacitor(self):
+        # release at the undipped time plus the dip: half the width
+        figures = measure.middip(self.case(release=0.81e-3, reference=0.81e-3))
+        self.assertAlmostEqual(figures["restart_pct"], 100 * 0.408 / 0.802, delta=0.5)
+
+    def test_release_before_dip_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.middip(self.case(release=0.3e-3))
+
+
 class Ripple(unittest.TestCase):
     def case(self, first_low, second_low):
         def por(t):

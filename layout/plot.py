@@ -1,0 +1,22 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# plot.py  Picture of a GDS in the kit's layer colours
+# ==============================================================================
+# Run as: python3 layout/plot.py LAYOUT.gds PICTURE.png, with the klayout module and PDK_ROOT.
+
+import os
+import sys
+
+import klayout.lay as lay
+
+SIZE = 900
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.load_layout(sys.argv[1], True)
+view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout",
+                                   "tech", "sg13g2.lyp"))
+view.max_hier()
+view.zoom_fit()
+view.save_image(sys.argv[2], SIZE, SIZE)

@@ -16,72 +16,82 @@ about 0.67 uA is divided a hundredfold by two 10:1 mirrors, and the 6 nA
 output charges 10 pF of MIM capacitance. A CMOS Schmitt trigger senses the
 capacitor. A stacked switch holds the capacitor empty while a hold latch,
 set by the brown-out detector, is set. The latch clears only once the
-capacitor is empty, so a dip of any length restarts the whole delay.
+supply has been good and the capacitor empty for about 4 us, so a dip of
+any length, at any time, restarts the whole delay.
 
 ## 1. Block diagram
 
 ```
-            nbias                     vcap
- por_bias ─────────► por_mirror ──────────┬──────────► por_schmitt ── sch_n ─┐
-                │      (6 nA)             │                                 │
-                │                   por_delay ◄── dis ─┐                    │
-                │                  (10 pF, switch)     │                    ▼
-                └──────────────────────────────────► por_out ──────────► por_n
-                                                       ▲   (hold latch,
- por_bod ──────────────────────── bod_n ───────────────┘    NOR, buffer)
- (rhigh divider, NMOS comparator, rhigh bias)
+            nbias               ┌──────────── por_core ─────────────┐
+ por_bias ────────────────────► │ mirrors (6 nA) ─ vcap ─ Schmitt   │── sch_n ─┐
+                │               │ 10 pF MIM, switch ◄── dis         │          │
+                │               └───────────────────────▲───────────┘          ▼
+                └─────────────────────────────────────► por_out ──────────────► por_n
+                                                           ▲  (hold latch, clear
+ por_bod ──────────────────────── bod_n ───────────────────┘   timer, NOR, buffer)
+ (rhigh divider, NMOS comparator, rhigh reference over an NMOS diode)
 ```
 
 The blocks are hand-written SPICE subcircuits, one a file under `spice/`.
+The core is drawn by `layout/por_core.py`; the other blocks stay schematics.
 
 | Block | File | Function |
 |---|---|---|
 | `por_bias` | `spice/por_bias.spice` | PMOS with its gate at vss over two NMOS diodes, about 0.67 uA |
-| `por_mirror` | `spice/por_mirror.spice` | 10:1 NMOS and 10:1 PMOS mirrors of repeated units, 6 nA into vcap |
-| `por_delay` | `spice/por_delay.spice` | four 2.5 pF MIM units and the stacked switch with its middle node held at vdd |
-| `por_schmitt` | `spice/por_schmitt.spice` | six-transistor Schmitt trigger, `sch_n` high while vcap is low |
-| `por_bod` | `spice/por_bod.spice` | NMOS comparator on an rhigh divider against an rhigh-set PMOS current, with hysteresis |
-| `por_out` | `spice/por_out.spice` | hold latch, switch drive `dis`, `por_n = NOR(dis, sch_n)` and buffer |
-| `por_wires` | `spice/por_wires.spice` | estimated wiring loads of the top level |
+| `por_core` | `spice/por_core.spice` | 10:1 NMOS and PMOS mirrors, four 2.5 pF MIM units, stacked switch, Schmitt trigger; drawn |
+| `por_bod` | `spice/por_bod.spice` | NMOS comparator on an rhigh divider against an rhigh-set current through an NMOS diode, with hysteresis |
+| `por_out` | `spice/por_out.spice` | hold latch, clear timer, switch drive `dis`, `por_n = NOR(dis, sch_n)` and buffer |
+| `por_wires` | `spice/por_wires.spice` | estimated wiring loads of the top level, outside the core |
 | `por` | `spice/por.spice` | top level (vdd, vss, por_n) |
 
 ## 2. Results
 
-The table below gives what the schematic reached. Bench figures come from
-`signoff sim signoff/por.toml BENCH --corner CORNER` without mismatch, and
-block figures from `make blocks`. Nothing is drawn yet, so no figure comes
-from an extracted layout.
+The table below gives what was reached. Unless a row says otherwise, the
+figures come from `signoff run signoff/por.toml` in the CI run of this
+commit, with the blocks as schematics and the core extracted from its
+layout. A row with seeds gives the 3-sigma bounds about the mean of its 30
+or 10 samples, and the others the range over the five corners without
+mismatch. `make crossings` gives its row on the schematic.
 
-| Figure | Specification | Schematic | Run |
+| Figure | Specification | Reached | Run |
 |---|---|---|---|
-| Reset width, tt, 10 us and 10 ms ramps | 0.3 to 5 ms | 1.21 and 1.73 ms | `powerup`, tt |
-| Reset width, five corners, both ramps | 0.3 to 5 ms | 0.79 to 2.07 ms, slow_cold 10 ms ramp stopped | `powerup` |
-| Highest `por_n` before release | at most 30 % of vdd | under 0.003 % | `powerup` |
-| Falling trip, no mismatch | 0.78 to 1.00 V | 0.845 to 0.935 V | `bod_trip`, five corners |
-| Release, no mismatch | at most 1.04 V | 0.893 to 0.989 V | `bod_trip`, five corners |
-| Hysteresis, no mismatch | 30 to 120 mV | 48 to 60 mV | `bod_trip`, five corners |
-| Falling trip, 26 of 30 seeds | 0.78 to 1.00 V | 0.817 to 0.863 V (sigma 11.6 mV) | `trip`, fast_cold |
-| Assertion in a 5 us dip to 0.70 V | at most 5 us | 1.45 to 2.14 us | `dip`, five corners |
-| Width after the dip against power-up | at least 90 % | 99.7 to 100.0 % | `dip`, five corners |
-| Lowest `por_n` under 60 mVpp ripple | at least 70 % | 99.5 to 99.7 % | `ripple`, four corners |
-| Supply current after release | at most 3 uA | 1.28 uA | `iq`, tt |
-| Generator current 20 us after the ramp | at least 90 % | 100 % | `startup`, five corners |
-| Switch leakage against charging current | at most 2 % | 0.04 % at fast_hot | `delay_leak` |
+| Reset width, 10 us and 10 ms ramps | 0.3 to 5 ms | 0.80 to 2.04 ms (1.23 and 1.78 ms at tt) | `powerup` |
+| Highest `por_n` before release | at most 30 % of vdd | under 0.004 % | `powerup` |
+| Falling trip, 30 seeds at tt | 0.78 to 1.00 V | 0.854 to 0.894 V | `trip` |
+| Falling trip, 30 seeds at slow_hot and fast_cold | 0.78 to 1.00 V | 0.801 to 0.971 V | `trip` |
+| Release, 30 seeds at tt, slow_hot and fast_cold | at most 1.04 V | at most 1.016 V (slow_hot) | `trip` |
+| Hysteresis, 30 seeds at tt, slow_hot and fast_cold | 30 to 120 mV | 35.7 to 46.4 mV | `trip` |
+| Hysteresis of the detector alone | 30 to 120 mV | 36.8 to 44.8 mV | `bod` |
+| Falling trip at sf and fs, 0 and 70 C | 0.78 to 1.00 V | 0.804 to 0.971 V | `make crossings`, schematic |
+| Assertion in a 5 us dip to 0.70 V, 10 seeds | at most 5 us | 0.77 to 0.83 us | `dip`, tt |
+| Width after the dip, 10 seeds | 0.3 to 5 ms | 1.21 to 1.25 ms | `dip`, tt |
+| Width after the dip against power-up, 10 seeds | at least 90 % | 99.75 to 99.77 % | `dip`, tt |
+| Full width after 1 and 5 us dips to 0.70 and 0.76 V | no runt | no runt in 20 runs | `dip`, five corners |
+| Width after a 1 us dip in the middle of the delay | at least 90 % | 99.9 to 100.1 % | `middip` |
+| Lowest `por_n` under 60 mVpp ripple | at least 70 % | 99.49 to 99.73 % | `ripple` |
+| Supply current after release | at most 3 uA | 1.26 uA | `iq`, tt |
+| Generator current 20 us after the ramp | at least 90 % | 100 % | `startup` |
+| Core delay, 10 seeds at each corner | 0.3 to 5 ms | 0.939 to 1.150 ms | `core`, `signoff run signoff/por_core.toml` |
+| Core layout | DRC and LVS clean | 0 errors, match, 10,691 um2, 162 fF wiring | `signoff run signoff/por_core.toml` |
+| Width spread over corners and ramps (stretch) | at most 2 to 1 | 2.55 to 1 | `powerup` |
 
-Several runs stop in ngspice with "timestep too small" at a latch or
-trigger transition, in part of the mismatch samples and in the slow_cold
-runs of `powerup` (10 ms ramp) and `ripple`. Their rows have no value and are
-listed with the figures above in `signoff/pending`, which also lists what is
-not built yet (the drawn core, the real-number model, the planted faults and
-the datasheet). `doc/design_notes.rst` records what was tried.
+No run stops in ngspice. The configurations set `trtol=0.05`, without
+which about half of the runs stopped with "timestep too small" at a
+regenerative transition (`doc/design_notes.rst`, section 7).
+`signoff/pending` lists the misses of `make crossings` (`doc/crossings.rst`)
+and what is not built yet: the real-number model and its row, its planted
+fault, the layout fault and the datasheet.
 
 ## 3. Sign-off
 
 The project needs the `signoff` command, which is installed on the machine.
-`signoff run signoff/por.toml` runs every bench at the five corners and with
-its mismatch seeds, and holds each figure to the locked limits in
-`signoff/por.limits.toml`. Only a run that ends in `SIGNOFF PASS` is signed
-off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
+`signoff run signoff/por.toml` runs every bench of the whole reset at the
+five corners and with its mismatch seeds, and holds each figure to the
+locked limits in `signoff/por.limits.toml`. `signoff run
+signoff/por_core.toml` checks the drawn core (DRC, LVS, extraction) and its
+delay against `signoff/por_core.limits.toml`. Only a run that ends in
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is
+listed in `signoff/pending`.
 
 ## 4. Use
 
@@ -90,8 +100,11 @@ Two commands set up a fresh machine and run the work:
 | Command | Action |
 |---|---|
 | `make powerup` | installs what is missing, then runs the power-up bench at tt on both ramps |
-| `make test` | installs what is missing, then runs the measurement tests and `signoff run` |
+| `make test` | installs what is missing, then runs the unit tests, builds the core's GDS, runs its own rule checks and `signoff run` of both configurations |
 
-`make blocks` runs the block decks under `bench/blocks` at the five corners,
-and `make cross` runs the detector at the sf and fs corners, which stay out
-of CI. `.ci/run` is the CI entry and runs `make test`.
+Other targets stay out of CI. `make blocks` runs the block decks under
+`bench/blocks` at the five corners, `make crossings` at the crossings of
+the corner ranges, and `make solver-stop` runs the kept deck that stops in
+ngspice. `make layout` builds `build/gds/por_core.gds`, and
+`make doc/por_core_layout.png` redraws the committed picture of the core.
+`.ci/run` is the CI entry and runs `make test`.
