@@ -74,12 +74,16 @@ doc/por_core_layout.png: $(CORE_GDS) layout/plot.py
 # Block runs, one folder per corner
 # ------------------------------------------------------------------------------
 
-build/blocks/%/corner.inc:
+# the simulator options of the sign-off runs, so that block runs match them
+SPICE_OPTIONS := $(shell sed -n 's/^options *= *"\(.*\)"/\1/p' signoff/por.toml)
+
+build/blocks/%/corner.inc: signoff/por.toml
+	test -n "$(SPICE_OPTIONS)" || { echo "no [spice] options in signoff/por.toml" >&2; exit 1; }
 	mkdir -p $(@D)
 	set -- $(corner_$*); \
 	printf '%s\n' ".lib $(MODELS)/cornerMOSlv.lib $$1" ".lib $(MODELS)/cornerRES.lib $$2" \
 	  ".lib $(MODELS)/cornerCAP.lib $$3" ".lib $(MODELS)/cornerDIO.lib $$4" \
-	  ".temp $$5" ".param vdd=$$6" > $@
+	  ".temp $$5" ".param vdd=$$6" ".option $(SPICE_OPTIONS)" > $@
 	printf '%s\n' "set num_threads=1" "set ng_nomodcheck" \
 	  "setcs sourcepath = ( \$$sourcepath $(MODELS) $(CELLS) $(CURDIR)/spice )" \
 	  "osdi '$(OSDI)/psp103.osdi'" "osdi '$(OSDI)/psp103_nqs.osdi'" \

@@ -12,7 +12,6 @@ xdut  vdd 0 bod_n por_bod
 * latch and clear gates of por_out
 xwire bod_n 0 cparasitic c=5f
 
-.option method=gear reltol=1e-4 trtol=0.05 rshunt=1e12
 .tran 1u 4.2m 0 2u
 
 .control

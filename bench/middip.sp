@@ -29,7 +29,6 @@ xrwire ref_n 0 cparasitic c=100f
 * dip level for the measurement, not connected to the circuit
 vlevel level 0 {dip_low}
 
-.option method=gear reltol=1e-4 trtol=0.05 rshunt=1e12
 .tran 1u {start + 5m} 0 2u
 
 .control

@@ -17,7 +17,6 @@ xdut  vdd 0 por_n por
 xload buffered por_n vdd 0 sg13g2_buf_1
 xwire por_n 0 cparasitic c=100f
 
-.option method=gear reltol=1e-4 trtol=0.05 rshunt=1e12
 .tran 1u {ramp + 7m} 0 10u
 
 .control

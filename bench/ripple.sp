@@ -23,7 +23,6 @@ xwire por_n 0 cparasitic c=100f
 * start of the ripple for the measurement
 vmark ripple 0 pwl(0 0 {start} 0 {start + 1n} 1)
 
-.option method=gear reltol=1e-4 trtol=0.05 rshunt=1e12
 .tran 1n {start + 20.2u} 0 10u
 
 .control

@@ -18,7 +18,6 @@ xcore  vdd    0 nbias vdd vcap sch_n  por_core
 * ramp time for the measurement, not connected to the circuit
 vramp ramp 0 {ramp}
 
-.option method=gear reltol=1e-4 trtol=0.05 rshunt=1e12
 .tran 0.1u {ramp + 300u} 0 {ramp / 200}
 
 .control

@@ -34,23 +34,24 @@ fs_hot        fs    typical    70 C   1.32 V
 
 The table below gives the figures of the schematic from the last run of
 ``make crossings``, made with the circuit and the decks as committed beside
-this file. Generator current is in uA, the trip levels in V, the
+this file, whose block decks take the simulator options of
+``signoff/por.toml``. Generator current is in uA, the trip levels in V, the
 hysteresis in mV, the leakage into vcap of the idle core as a share of the
 charging current just below VSPH, and the detector's supply current in uA.
 
 ============  =========  =======  =======  ==========  =======  =======
 Crossing      Generator  Falling  Release  Hysteresis  Leakage  Current
 ============  =========  =======  =======  ==========  =======  =======
-slow_cold     0.404      0.937    0.979    42.3        0.30 %   0.42
-fast_hot_low  0.504      0.881    0.921    40.4        1.60 %   0.90
-ss_bcs_cold   0.404      1.089    1.133    44.4        0.26 %   0.68
-ss_bcs_hot    0.373      1.179    1.230    50.6        0.25 %   0.81
-ff_wcs_cold   0.893      0.686    0.721    35.1        2.49 %   0.44
-ff_wcs_hot    0.792      0.675    0.709    33.7        3.37 %   0.54
-sf_cold       0.472      0.934    0.976    41.2        0.26 %   0.53
-sf_hot        0.716      0.971    1.016    44.8        0.29 %   0.63
-fs_cold       0.473      0.804    0.841    37.0        1.05 %   0.54
-fs_hot        0.705      0.827    0.865    38.3        2.27 %   0.65
+slow_cold     0.404      0.937    0.979    42.3        0.20 %   0.42
+fast_hot_low  0.504      0.881    0.921    40.4        1.55 %   0.90
+ss_bcs_cold   0.404      1.089    1.133    44.4        0.20 %   0.68
+ss_bcs_hot    0.373      1.179    1.230    50.6        0.17 %   0.81
+ff_wcs_cold   0.893      0.686    0.721    35.1        2.44 %   0.44
+ff_wcs_hot    0.792      0.675    0.709    33.7        3.31 %   0.54
+sf_cold       0.472      0.934    0.976    41.2        0.20 %   0.53
+sf_hot        0.716      0.971    1.016    44.8        0.23 %   0.63
+fs_cold       0.473      0.804    0.841    37.0        0.99 %   0.54
+fs_hot        0.705      0.827    0.865    38.3        2.21 %   0.65
 ============  =========  =======  =======  ==========  =======  =======
 
 The detector holds the 0.78 to 1.00 V falling window and the 1.04 V

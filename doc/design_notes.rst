@@ -161,7 +161,13 @@ Figure                                      Default  Default, 0.1 us    trtol 0.
 Earlier tries (trapezoidal integration, ``maxord``, ``itl4`` up to 1000,
 ``gmin``, bypass, ``rshunt``, ideal resistors, supply decoupling,
 ``reltol=1e-3``) only moved which seeds stopped, and ``reltol=1e-3`` gave a
-wrong latch state in one dip sample. ``tests/cases/solver_stop.sp`` keeps
+wrong latch state in one dip sample. Four changes made while the stops
+were still open are kept, since each stands on its own: ``rshunt=1e12``,
+MIM in place of MOS capacitors (a MOS capacitor on the comparator output
+made the solver stall at the trip), extra inverters that sharpen ``bod_n``
+and the latch's clear input so that the latch never sees a slow edge, and
+2 fF of estimated wiring on the internal nodes of ``por_out`` and
+``por_bod``, which stay schematics. ``tests/cases/solver_stop.sp`` keeps
 one stopped run (the core at slow_cold, sample 10, at the default
 tolerance), and ``make solver-stop`` shows that it still stops there.
 
@@ -267,10 +273,11 @@ sheet resistance, and it is listed in ``signoff/pending`` until then.
 
 ``bench/blocks/delay_leak.sp`` now holds vcap just below VSPH on an idle
 copy of the whole core, so it measures the switch, the idle PMOS output
-unit and the trigger's gates together: 3.34 % of the charging current at
-fast_hot and 2.46 % at fast_cold (``make blocks``), and 3.37 % at ff MOS
+unit and the trigger's gates together: 3.31 % of the charging current at
+fast_hot and 2.44 % at fast_cold (``make blocks``), and 3.31 % at ff MOS
 with wcs passives and 70 C (``make crossings``). In scratch copies of that
-deck at fast_hot, feeding the trigger from an ideal copy of vcap took the
+deck at fast_hot, run before the block decks took the sign-off options
+(3.34 % there), feeding the trigger from an ideal copy of vcap took the
 leakage from 268 pA down to 12.6 pA in the charging direction, and
 removing the switch's upper device changed it by 3 pA. So the switch
 leaks about 0.04 % of the charging current, well inside the plan's 2 %,

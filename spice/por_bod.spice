@@ -117,7 +117,7 @@ Xnd3    nd3    nref  vss    vss  sg13_lv_nmos w=2.7u l=10u ng=1
 * NMOS and PMOS mirrors, 1:1
 * Units of 2/6 um keep Vsg near 0.48 V at the trip, which leaves the
 * NMOS mirror about 0.4 V of drain. With 0.5/20 um PMOS the trip moved
-* with the PMOS corner again (design notes).
+* with the PMOS corner again (design notes, section 10).
 Xnm0    pref   nref  nm1    vss  sg13_lv_nmos w=2.7u l=10u ng=1
 Xnm1    nm1    nref  nm2    vss  sg13_lv_nmos w=2.7u l=10u ng=1
 Xnm2    nm2    nref  nm3    vss  sg13_lv_nmos w=2.7u l=10u ng=1
@@ -148,13 +148,13 @@ Xcm3    cm3    tap   vss    vss  sg13_lv_nmos w=0.6u l=10u ng=1
 * while the reference (1.8 pF of mirror gates behind 6 MOhm, about
 * 11 us) still lags. Tied to vss, cmp stayed low on a 10 us ramp and
 * bod_n fell at 0.38 V. A MOS capacitor here made the transient solver
-* stall at the trip (design notes).
+* stall at the trip (design notes, section 7).
 Xccmp cmp  vdd  cap_cmim w=5.5u l=5.5u
 
 * output: cmp is high while the supply is low
 * The first inverter is long, to limit its current while cmp moves.
 * Four stages in all give bod_n an edge of a few ns, so that the hold
-* latch behind it never sees a slow input (design notes).
+* latch behind it never sees a slow input (design notes, section 7).
 Xi1p  cmpb cmp  vdd   vdd sg13_lv_pmos w=0.3u l=4u ng=1
 Xi1n  cmpb cmp  vss   vss sg13_lv_nmos w=0.3u l=4u ng=1
 Xi2p  cmp2 cmpb vdd   vdd sg13_lv_pmos w=0.3u l=0.5u ng=1

@@ -69,9 +69,7 @@ Xbuf2_p  por_n   ready_n vdd     vdd sg13_lv_pmos w=4u    l=0.13u ng=1
 Xbuf2_n  por_n   ready_n vss     vss sg13_lv_nmos w=2u    l=0.13u ng=1
 
 * estimated wiring of the internal nodes, about 2 fF each
-* The block stays a schematic (only the core is drawn), and these
-* loads also keep the transient solver off its singular points at
-* the latch flips (design notes).
+* The block stays a schematic; only the core is drawn.
 xw_hold  hold    vss cparasitic c=2f
 xw_hldn  hold_n  vss cparasitic c=2f
 xw_hlda  hld_a   vss cparasitic c=2f

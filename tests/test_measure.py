@@ -161,9 +161,6 @@ class MidDelayDip(unittest.TestCase):
             return piecewise([(0, 0), (10e-6, 1.2), (0.4e-3, 1.2), (0.401e-3, 0.7),
                               (0.4012e-3, 0.7), (0.4022e-3, 1.2), (1, 1.2)], t)
 
-        def quiet(t):
-            return ramp_supply(t)
-
         def bod(t):
             return supply(t) if t < 8e-6 or 0.4008e-3 <= t < 0.4025e-3 else 0.0
 
@@ -171,7 +168,7 @@ class MidDelayDip(unittest.TestCase):
             return supply(t) if t >= release else 0.0
 
         def ref(t):
-            return quiet(t) if t >= reference else 0.0
+            return ramp_supply(t) if t >= reference else 0.0
 
         data = table(0.2e-6, 3e-3, vdd=supply, bod_n=bod, por_n=por, ref_n=ref)
         data["v(level)"] = [0.7] * len(data["time"])
@@ -184,7 +181,8 @@ class MidDelayDip(unittest.TestCase):
         self.assertAlmostEqual(figures["restart_pct"], 100 * 1.1 / 1.2, delta=0.2)
 
     def test_timer_from_the_capacitor(self):
-        # release at the undipped time plus the dip: half the width
+        # release at the undipped time, as if the timer had counted from
+        # the empty capacitor: about half the width follows the dip
         figures = measure.middip(self.case(release=0.81e-3, reference=0.81e-3))
         self.assertAlmostEqual(figures["restart_pct"], 100 * 0.408 / 0.802, delta=0.5)
 

@@ -12,7 +12,6 @@ bod_trip: detector thresholds of por_bod alone, no mismatch
 vsupply vdd 0 pwl(0 0 2m 1.32 4m 0.5)
 xdut vdd 0 bod_n por_bod
 
-.option method=gear reltol=1e-4 trtol=0.05 rshunt=1e12
 .tran 1u 4m 0 2u
 
 .control
