@@ -142,7 +142,8 @@ through, in 6.3 minutes on eight workers.
 
 The tighter tolerance moves some figures by more than 0.5 %, because the
 default one was not converged. The table below compares five settings on
-four runs that had finished before. ``trtol=0.05`` agrees within 0.02 % with
+four runs of the whole reset that had finished before (schematic blocks,
+extracted core, decks of ``signoff run signoff/por.toml`` run by hand). ``trtol=0.05`` agrees within 0.02 % with
 ``trtol=0.02`` and with ``trtol=0.1`` at a 0.1 us maximum step, while the
 default tolerance at a 0.1 us maximum step does not. The thresholds of the
 ``trip`` seeds moved by at most 0.02 %, their hysteresis by at most 0.5 %,
@@ -263,7 +264,8 @@ the same event.
 14. Detector against the rhigh corner, and leakage into vcap
 ------------------------------------------------------------
 
-``make crossings`` runs the passives against the transistors. With rhigh
+``make crossings`` runs the passives against the transistors, on the
+schematic. With rhigh
 at bcs under ss MOS the falling trip is 1.089 V at 0 C and 1.179 V at 70 C,
 and with rhigh at wcs under ff MOS 0.686 and 0.675 V, outside the 0.78 to
 1.00 V window. The reference current is set by rhigh, and the locked
@@ -272,8 +274,8 @@ each other. A mend needs a reference whose current does not follow the
 sheet resistance, and it is listed in ``signoff/pending`` until then.
 
 ``bench/blocks/delay_leak.sp`` now holds vcap just below VSPH on an idle
-copy of the whole core, so it measures the switch, the idle PMOS output
-unit and the trigger's gates together: 3.31 % of the charging current at
+copy of the whole core (schematic), so it measures the switch, the idle
+PMOS output unit and the trigger's gates together: 3.31 % of the charging current at
 fast_hot and 2.44 % at fast_cold (``make blocks``), and 3.31 % at ff MOS
 with wcs passives and 70 C (``make crossings``). In scratch copies of that
 deck at fast_hot, run before the block decks took the sign-off options
@@ -284,4 +286,23 @@ leaks about 0.04 % of the charging current, well inside the plan's 2 %,
 and the rest is the gate current of the trigger's 16 um2 of input gates.
 It pulls vcap down, which lengthens the shortest widths a little, and the
 widths measured by ``powerup`` include it.
+
+15. Benches and a planted fault after the core was merged
+---------------------------------------------------------
+
+``startup`` still instanced ``por_mirror`` after the mirrors, capacitor,
+switch and trigger became ``por_core``, and failed to parse. It now
+instances ``por_core`` with the switch on, so that the generator sees its
+master diode. The detector's sign-off deck first sat under ``bench/blocks``,
+where ``make blocks`` ran it without ``corner.inc`` and stopped, so it moved
+to ``bench/bod.sp``.
+
+The planted fault ``hysteresis_polarity`` drives the hysteresis switch from
+the complement of ``bod_n``. At the default ``trtol`` the faulted detector
+stopped ngspice at tt, which sign-off does not count as a catch. At
+``trtol=0.05`` it runs, and the hysteresis falls to 0.13 to 0.22 mV, so
+``detector_hysteresis`` fails as it should. ``hysteresis_unit``, a 3.5 um
+hysteresis unit in place of 35 um, was added while the first one was not
+caught, and gives 8.6 to 14.7 mV (``signoff run signoff/por.toml``,
+schematic detector).
 
