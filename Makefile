@@ -131,8 +131,8 @@ crossings: $(foreach corner,$(CROSSINGS),build/blocks/$(corner)/corner.inc)
 	$(call run_decks,$(CROSSINGS),$(CROSSING_DECKS))
 
 # ------------------------------------------------------------------------------
-# Kept run that stops in ngspice at the default trtol and runs through at the
-# configurations' trtol=0.05, outside CI (design notes, section 7)
+# Kept runs that stop in ngspice at a looser trtol and run through at the
+# configurations' trtol=0.02, outside CI (design notes, sections 7 and 17)
 # ------------------------------------------------------------------------------
 
 .PHONY: solver-stop
@@ -142,10 +142,15 @@ SOLVER_DIR := build/blocks/slow_cold
 solver-stop: $(SOLVER_DIR)/corner.inc
 	cd $(SOLVER_DIR) && $(NGSPICE) -b $(CURDIR)/tests/cases/solver_stop.sp > solver_stop.log 2>&1 || true
 	grep -i "timestep too small" $(SOLVER_DIR)/solver_stop.log
-	sed 's/^\.option seed=10 /.option seed=10 trtol=0.05 /' tests/cases/solver_stop.sp > $(SOLVER_DIR)/solver_fixed.sp
+	sed 's/^\.option seed=10 /.option seed=10 trtol=0.02 /' tests/cases/solver_stop.sp > $(SOLVER_DIR)/solver_fixed.sp
 	cd $(SOLVER_DIR) && $(NGSPICE) -b solver_fixed.sp > solver_fixed.log 2>&1
 	! grep -i "timestep too small" $(SOLVER_DIR)/solver_fixed.log
 	grep "^delay_ms" $(SOLVER_DIR)/solver_fixed.log
+	cd $(SOLVER_DIR) && $(NGSPICE) -b $(CURDIR)/tests/cases/solver_stop_powerup.sp > solver_stop_powerup.log 2>&1 || true
+	grep -i "timestep too small" $(SOLVER_DIR)/solver_stop_powerup.log
+	sed 's/trtol=0\.05/trtol=0.02/' tests/cases/solver_stop_powerup.sp > $(SOLVER_DIR)/solver_fixed_powerup.sp
+	cd $(SOLVER_DIR) && $(NGSPICE) -b solver_fixed_powerup.sp > solver_fixed_powerup.log 2>&1
+	! grep -i "timestep too small" $(SOLVER_DIR)/solver_fixed_powerup.log
 
 clean:
 	rm -rf build

@@ -8,9 +8,11 @@ Crossings
 1. Runs
 -------
 
-CI judges five corners. The crossings of the specification's ranges are run
-once outside CI by ``make crossings``, which runs the shortest deck of each
-block (``bench/blocks``) with no mismatch. The generator and the core are
+CI judges the five locked corners, and five of the crossings below in
+``signoff/por_crossings.toml`` with the detector alone. All ten crossings
+of the specification's ranges are run outside CI by ``make crossings``,
+which runs the shortest deck of each block (``bench/blocks``) with no
+mismatch. The generator and the core are
 run by ``bias_current.sp`` and ``delay_leak.sp``, and the detector alone by
 ``bod_trip.sp``. The table below gives the crossings and their settings.
 
@@ -42,22 +44,26 @@ charging current just below VSPH, and the detector's supply current in uA.
 ============  =========  =======  =======  ==========  =======  =======
 Crossing      Generator  Falling  Release  Hysteresis  Leakage  Current
 ============  =========  =======  =======  ==========  =======  =======
-slow_cold     0.404      0.937    0.979    42.3        0.20 %   0.42
-fast_hot_low  0.504      0.881    0.921    40.4        1.55 %   0.90
-ss_bcs_cold   0.404      1.089    1.133    44.4        0.20 %   0.68
-ss_bcs_hot    0.373      1.179    1.230    50.6        0.17 %   0.81
-ff_wcs_cold   0.893      0.686    0.721    35.1        2.44 %   0.44
-ff_wcs_hot    0.792      0.675    0.709    33.7        3.31 %   0.54
-sf_cold       0.472      0.934    0.976    41.2        0.20 %   0.53
-sf_hot        0.716      0.971    1.016    44.8        0.23 %   0.63
-fs_cold       0.473      0.804    0.841    37.0        0.99 %   0.54
-fs_hot        0.705      0.827    0.865    38.3        2.21 %   0.65
+slow_cold     0.404      0.948    0.990    42.5        0.20 %   0.98
+fast_hot_low  0.504      0.831    0.866    34.5        1.55 %   1.88
+ss_bcs_cold   0.404      0.965    1.007    41.9        0.20 %   1.50
+ss_bcs_hot    0.373      0.969    1.009    40.8        0.17 %   1.77
+ff_wcs_cold   0.893      0.808    0.844    36.6        2.44 %   1.04
+ff_wcs_hot    0.792      0.810    0.845    34.5        3.31 %   1.26
+sf_cold       0.472      0.918    0.959    40.8        0.20 %   1.20
+sf_hot        0.716      0.919    0.959    39.5        0.23 %   1.42
+fs_cold       0.473      0.853    0.891    37.7        0.99 %   1.22
+fs_hot        0.705      0.856    0.892    36.1        2.21 %   1.45
 ============  =========  =======  =======  ==========  =======  =======
 
 The detector holds the 0.78 to 1.00 V falling window and the 1.04 V
-release limit at sf and fs. It fails where the passives are crossed
-against the transistors, since its reference current is set by rhigh
-(design notes, section 14), and that miss is listed in
-``signoff/pending``. The leakage column is that of the whole idle core,
-mostly the gate current of the trigger's input devices. The switch alone
-stays far inside its 2 % budget (design notes, section 14).
+release limit at all ten crossings, with 28 mV to spare at the lowest
+trip (ff MOS, wcs passives) and 31 mV at the highest (ss MOS, bcs
+passives), before mismatch. Its trip follows the resistor corner only
+through ratios of rhigh units and the logarithm of the rppd current
+(design notes, section 16). Five of the crossings, with 30 seeds at the
+highest and the lowest, are the project's own rows in
+``signoff/por_crossings.toml``, which CI runs. The leakage column is
+that of the whole idle core, mostly the gate current of the trigger's
+input devices. The switch alone stays far inside its 2 % budget (design
+notes, section 14).

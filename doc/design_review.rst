@@ -12,7 +12,8 @@ The review was held in writing, by reading the plan against the
 specification and checking it with hand calculations, before any design
 work. A second reading added the short-dip case, and a third, after the
 first cut, added the findings of section 7 of the plan's review (rows 8 to
-10). Every finding is closed only by the run that it names. The table
+10), and a fourth, after the crossings were run, those of its section 8
+(rows 13 to 16). Every finding is closed only by the run that it names. The table
 below gives each finding with its failing case, its severity, the fix, and
 the covering run. Status is what ``signoff run signoff/por.toml`` showed,
 on the schematic with the extracted core, unless the row names another
@@ -35,17 +36,22 @@ run.
      - ``sch_n`` is the trigger output, and ``por_n`` is a NOR of it with
        the switch drive (see 7)
      - ``powerup`` at tt on the 10 us and 10 ms ramps
-     - closed, widths 1.23 and 1.78 ms, ``function_typical`` met
+     - closed, widths 1.22 and 1.74 ms, ``function_typical`` met
    * - 2
      - Trip built from a sum or a scaled difference of MOS voltages leaves
        the window at ss and 70 C or at ff and 0 C
      - high
-     - NMOS comparator on an rhigh divider against an rhigh-set current
-       through an NMOS diode, mirrored 1:1; the plan's ``ibod`` tap is
-       dropped (design notes, sections 5 and 10)
-     - ``trip`` with 30 seeds; ``bod`` at five corners; ``make crossings``
-     - closed: 0.854 to 0.894 V at tt and 0.801 to 0.971 V at slow_hot
-       and fast_cold, 3 sigma of 30 seeds
+     - NMOS pair at a current-density ratio of 8 on an rhigh divider tap,
+       with rppd R1 and R2 and a 1:1 PMOS mirror, so the trip follows one
+       threshold over the divider ratio; the plan's ``ibod`` tap is
+       dropped (design notes, sections 5, 10, 14 and 16)
+     - ``trip`` with 30 seeds; ``bod`` at five corners; ``signoff run
+       signoff/por_crossings.toml``; ``make crossings``
+     - closed: 0.873 to 0.902 V at tt and 0.811 to 0.962 V at slow_hot
+       and fast_cold, 3 sigma of 30 seeds; 0.808 to 0.969 V at the ten
+       crossings (``make crossings``, schematic, no mismatch). At main
+       fb26496 the crossings gave 0.675 to 1.179 V, so this row was open
+       until the detector of section 16
    * - 3
      - One long NMOS switch either leaks over 2 % of the charging current at
        fast_hot or cannot empty 11 pF in a 0.70 V dip at slow_cold
@@ -55,7 +61,7 @@ run.
      - ``delay_leak`` at fast_hot; ``dip`` at slow_cold with 10 seeds
      - closed: the switch leaks 3 pA (0.04 %) at fast_hot, while the
        trigger's gates draw 3.3 % (design notes, section 14); ``dip``
-       assertion 0.77 to 0.83 us and restart 99.75 to 99.77 % over 10
+       assertion 0.89 to 0.96 us and restart 99.999 to 100 % over 10
        seeds
    * - 4
      - Trip bench ends before ``por_n`` can release at slow_cold, so the
@@ -71,14 +77,14 @@ run.
      - typical width near 1.2 ms, mirror units of 20 um2 and more, VSPH
        0.62 to 0.64 of vdd
      - ``powerup`` at slow_cold on the 10 ms ramp
-     - closed: at most 2.04 ms (``powerup`` at slow_hot, 10 ms ramp)
+     - closed: at most 2.05 ms (``powerup`` at slow_hot, 10 ms ramp)
    * - 6
      - Width depends on the ramp, and a dip after a slow power-up compares
        unlike widths
      - medium
      - ``dip`` powers up on the 10 us ramp
      - ``powerup`` on both ramps at tt and fast_hot; ``dip``
-     - widths 1.23 and 1.78 ms at tt; widths span 0.80 to 2.04 ms, 2.55
+     - widths 1.22 and 1.74 ms at tt; widths span 0.80 to 2.05 ms, 2.56
        to 1 against the stretch goal of 2, which stays open
    * - 7
      - A dip that holds ``bod_n`` high for less than the discharge time
@@ -95,25 +101,26 @@ run.
        way as the comparator NMOS (0.740 V at fs, 1.030 V release at sf)
        (plan's review, 7.1)
      - high
-     - reference current set by rhigh over an NMOS diode, so the trip
-       follows one device type (design notes, section 10)
-     - ``make crossings`` at sf and fs, 0 and 70 C
-     - closed: falling 0.804 to 0.971 V, release at most 1.016 V
-       (schematic, no mismatch); the passives crossed against the MOS
-       corner fail (1.179 and 0.675 V) and are listed in
-       ``signoff/pending``
+     - first a reference current set by rhigh over an NMOS diode (design
+       notes, section 10); now the NMOS pair of row 2, where the PMOS
+       only mirrors (section 16)
+     - ``make crossings`` at sf and fs, 0 and 70 C; ``signoff run
+       signoff/por_crossings.toml`` at fs and 0 C
+     - closed: falling 0.853 to 0.919 V, release at most 0.959 V
+       (``make crossings``, schematic, no mismatch)
    * - 9
      - Comparator offset reaches the trip with a gain of 6 to 9, so the
        mismatch allowance is short and the release can reach 1.03 V at
        slow_cold (plan's review, 7.2)
      - medium
-     - NMOS reference and mirrors of 4 x 2.7/10 um units; the comparator
-       stays at 24 um2, since a larger gate lags the divider tap in a dip
-       (design notes, section 10)
+     - pair of 200 um2 on the unit side and 1600 um2 on the wide side,
+       PMOS load of 800 um2 a side, divider units of 2/44 um, sized from
+       runs with mismatch on one group of devices at a time (design
+       notes, section 16)
      - own rows ``trip_falling_extremes``, ``release_hysteresis_extremes``
        and ``release_rising_extremes``, 30 seeds at slow_hot and fast_cold
-     - closed: 0.801 to 0.971 V falling, at most 1.016 V release, 35.7
-       to 46.4 mV hysteresis, 3 sigma of 30 seeds
+     - closed: 0.811 to 0.962 V falling, at most 1.004 V release, 35.2
+       to 42.1 mV hysteresis, 3 sigma of 30 seeds
    * - 10
      - Clear timer counts from the empty capacitor, so a dip in the middle
        of the delay restarts only 75 to 85 % of the width (plan's review,
@@ -122,26 +129,79 @@ run.
      - timer held reset while ``bod_n`` is high, 384 fF for about 4 us
        (design notes, section 12)
      - own row ``mid_delay_restart``; ``dip_no_runt`` at five corners
-     - closed: 99.9 to 100.1 % at the five corners
+     - closed: 100.1 to 100.2 % at the five corners
    * - 11
      - Whole-reset runs stop with "timestep too small" at regenerative
        transitions, so most rows have no value
      - high
      - cause found: a long first step into a transition, no voltage
        limiting in PSP103, and Newton retries that start from the failed
-       iterate; ``trtol=0.05`` in both configurations keeps the steps short
-       enough (design notes, section 7)
-     - ``signoff run`` of both configurations; ``make solver-stop`` runs
-       the kept deck ``tests/cases/solver_stop.sp`` at both tolerances
+       iterate; ``trtol=0.05`` kept the steps short enough until one run
+       of 170 stopped with the detector of section 16, and ``trtol=0.02``
+       in the three configurations tapers the steps into each flip
+       (design notes, sections 7 and 17)
+     - ``signoff run`` of the three configurations; ``make solver-stop``
+       runs the kept decks ``tests/cases/solver_stop.sp`` and
+       ``tests/cases/solver_stop_powerup.sp`` at both tolerances
      - closed: no run stops; figures moved by up to 1 % against the
        default tolerance, towards values that tighter settings reproduce
    * - 12
      - Detector released at 0.38 V on a 10 us ramp, since its reference
        lags the ramp
      - high
-     - comparator load capacitor tied to vdd (design notes, section 11)
+     - first a comparator load capacitor tied to vdd (design notes,
+       section 11); with the detector of section 16, a hold on the second
+       stage's output, lifted by a 96 fF MIM from the supply and released
+       once the mirror carries its current
      - ``powerup`` on the 10 us ramp at five corners
-     - closed: 0.80 to 1.95 ms, correct sequence
+     - closed: 0.80 to 1.95 ms, correct sequence; the detector alone held
+       ``bod_n`` high to the end of the 10 us ramp at all 14 corners of
+       section 16's block runs
+   * - 13
+     - A pair current set by rhigh spends twice the resistor allowance:
+       1.017 V falling with mismatch at ss, bcs, 70 C (plan's review, 8.1)
+     - high
+     - R1 and R2 of rppd; rhigh only in the divider, where ratios of its
+       units set the tap (design notes, section 16)
+     - own rows of ``signoff/por_crossings.toml`` with 30 seeds at
+       ss_bcs_hot, ff_wcs_cold and ff_wcs_hot; ``make crossings`` at ten
+     - closed: 0.796 to 0.983 V falling and at most 1.024 V release,
+       3 sigma of 30 seeds; 0.808 to 0.969 V at the ten crossings
+       (schematic, no mismatch)
+   * - 14
+     - The temperature-flat input is lower than planned, and a PMOS pair
+       would leave the window (plan's review, 8.2)
+     - high
+     - NMOS pair on rppd; R2/R1 = 17/8 sets the trip flat over 0 to 70 C
+       with the real mirror and sizes, against the plan's 1.83 for an
+       idealised pair (design notes, section 16)
+     - ``make crossings`` at ten crossings; crossing rows of
+       ``signoff/por_crossings.toml``
+     - closed: 0.808 to 0.969 V falling, release at most 1.009 V, ss at
+       0 and 70 C within 4 mV of each other (``make crossings``)
+   * - 15
+     - The pair area that mismatch needs makes the tap miss a 5 us dip
+       (plan's review, 8.3)
+     - medium
+     - divider of 1.27 MOhm with a 0.31 MOhm tap, PMOS load off the tap;
+       a second stage of 1/1 um devices with no capacitor, after a first
+       version asserted after 5.65 us (design notes, section 16)
+     - own row ``dip_assert_slow_tap``, 10 seeds at slow_cold, where
+       rhigh is at wcs; locked ``dip`` rows with 10 seeds at tt
+     - closed: 0.98 to 1.08 us at slow_cold and 0.89 to 0.96 us at tt;
+       quiescent current 2.09 uA. A 1 us dip to 0.70 V at ff MOS with wcs
+       passives, 0.11 V below the trip there, is not caught (section 16);
+       no row runs dips at the crossings
+   * - 16
+     - The hysteresis unit was sized for a gain that the new cell does not
+       have (plan's review, 8.4)
+     - medium
+     - the shorted unit is 1.15 divider units, a step of 4.2 % (design
+       notes, section 16)
+     - ``detector_hysteresis`` at five corners; the crossing hysteresis
+       and release rows
+     - closed: 34.5 to 42.6 mV at five corners; 33.9 to 41.9 mV at the
+       crossings with their seeds, release at most 1.024 V
 
 2. Changes to the plan
 ----------------------

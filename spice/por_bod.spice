@@ -1,176 +1,172 @@
-* ==================================================================
-* por_bod.spice
-* Brown-out detector, NMOS comparator on an NMOS reference
-* ==================================================================
+* ==============================================================================
+* por_bod.spice  Brown-out detector, NMOS pair at unequal current density
+* ==============================================================================
 
-* The comparator NMOS sees k * vdd and sinks against a PMOS copy of
-* a reference current set by rhigh over an NMOS diode:
-*   k * trip = Vgs_cmp(Iref),  Iref = (trip - Vgs_ref) / Rref
-* A slow NMOS raises the diode's Vgs too, which lowers Iref and pulls
-* the comparator's Vgs back, and the wcs rhigh of the slow corners
-* lowers Iref further. The PMOS only mirrors, so its corner drops out
-* to first order. bod_n is high while the supply is below the trip,
-* and needs no bias from the generator.
+* The specification names a PMOS comparator on a divider of rhigh and
+* two MOS diodes. That form follows the sum of three thresholds and the
+* rhigh corner, and spans about 0.66 to 1.03 V over the kit's corners,
+* so this block uses the MOS form of a bandgap comparator instead. The
+* pair balances where I * R1 = n * Ut * ln(8), with the tap at
+* Vgs(I) + 2 * (R2/R1) * n * Ut * ln(8). R1 and R2 are rppd, so the
+* resistor corner enters only through the logarithm of the current,
+* and rhigh sets nothing but the divider's ratio.
 
 .subckt por_bod vdd vss bod_n
 
-* divider, 23 + 17 units of 50 um rhigh and a 35 um hysteresis unit
-* k = 17.7/40.7 with the supply good, 17/40 while bod_n is high
-Xrdt0   vdd    dt1    vss rhigh w=0.5u l=50u
-Xrdt1   dt1    dt2    vss rhigh w=0.5u l=50u
-Xrdt2   dt2    dt3    vss rhigh w=0.5u l=50u
-Xrdt3   dt3    dt4    vss rhigh w=0.5u l=50u
-Xrdt4   dt4    dt5    vss rhigh w=0.5u l=50u
-Xrdt5   dt5    dt6    vss rhigh w=0.5u l=50u
-Xrdt6   dt6    dt7    vss rhigh w=0.5u l=50u
-Xrdt7   dt7    dt8    vss rhigh w=0.5u l=50u
-Xrdt8   dt8    dt9    vss rhigh w=0.5u l=50u
-Xrdt9   dt9    dt10   vss rhigh w=0.5u l=50u
-Xrdt10  dt10   dt11   vss rhigh w=0.5u l=50u
-Xrdt11  dt11   dt12   vss rhigh w=0.5u l=50u
-Xrdt12  dt12   dt13   vss rhigh w=0.5u l=50u
-Xrdt13  dt13   dt14   vss rhigh w=0.5u l=50u
-Xrdt14  dt14   dt15   vss rhigh w=0.5u l=50u
-Xrdt15  dt15   dt16   vss rhigh w=0.5u l=50u
-Xrdt16  dt16   dt17   vss rhigh w=0.5u l=50u
-Xrdt17  dt17   dt18   vss rhigh w=0.5u l=50u
-Xrdt18  dt18   dt19   vss rhigh w=0.5u l=50u
-Xrdt19  dt19   dt20   vss rhigh w=0.5u l=50u
-Xrdt20  dt20   dt21   vss rhigh w=0.5u l=50u
-Xrdt21  dt21   dt22   vss rhigh w=0.5u l=50u
-Xrdt22  dt22   tap    vss rhigh w=0.5u l=50u
-Xrdb0   tap    db1    vss rhigh w=0.5u l=50u
-Xrdb1   db1    db2    vss rhigh w=0.5u l=50u
-Xrdb2   db2    db3    vss rhigh w=0.5u l=50u
-Xrdb3   db3    db4    vss rhigh w=0.5u l=50u
-Xrdb4   db4    db5    vss rhigh w=0.5u l=50u
-Xrdb5   db5    db6    vss rhigh w=0.5u l=50u
-Xrdb6   db6    db7    vss rhigh w=0.5u l=50u
-Xrdb7   db7    db8    vss rhigh w=0.5u l=50u
-Xrdb8   db8    db9    vss rhigh w=0.5u l=50u
-Xrdb9   db9    db10   vss rhigh w=0.5u l=50u
-Xrdb10  db10   db11   vss rhigh w=0.5u l=50u
-Xrdb11  db11   db12   vss rhigh w=0.5u l=50u
-Xrdb12  db12   db13   vss rhigh w=0.5u l=50u
-Xrdb13  db13   db14   vss rhigh w=0.5u l=50u
-Xrdb14  db14   db15   vss rhigh w=0.5u l=50u
-Xrdb15  db15   db16   vss rhigh w=0.5u l=50u
-Xrdb16  db16   dh     vss rhigh w=0.5u l=50u
-Xrdh    dh     vss    vss rhigh w=0.5u l=35u
+* divider, rhigh units of 30.5 kOhm (2/44 um), tap over the bottom 17
+* 1.27 MOhm in all, so the tap's source resistance is 0.3 MOhm. The unit
+* next to the tap is 60 um, which centres the falling trip between the
+* crossings of the highest and the lowest trip (design notes, section 16).
+Xrt0   vdd   dt1   vss rhigh w=2u l=44u
+Xrt1   dt1   dt2   vss rhigh w=2u l=44u
+Xrt2   dt2   dt3   vss rhigh w=2u l=44u
+Xrt3   dt3   dt4   vss rhigh w=2u l=44u
+Xrt4   dt4   dt5   vss rhigh w=2u l=44u
+Xrt5   dt5   dt6   vss rhigh w=2u l=44u
+Xrt6   dt6   dt7   vss rhigh w=2u l=44u
+Xrt7   dt7   dt8   vss rhigh w=2u l=44u
+Xrt8   dt8   dt9   vss rhigh w=2u l=44u
+Xrt9   dt9   dt10  vss rhigh w=2u l=44u
+Xrt10  dt10  dt11  vss rhigh w=2u l=44u
+Xrt11  dt11  dt12  vss rhigh w=2u l=44u
+Xrt12  dt12  dt13  vss rhigh w=2u l=44u
+Xrt13  dt13  dt14  vss rhigh w=2u l=44u
+Xrt14  dt14  dt15  vss rhigh w=2u l=44u
+Xrt15  dt15  dt16  vss rhigh w=2u l=44u
+Xrt16  dt16  dt17  vss rhigh w=2u l=44u
+Xrt17  dt17  dt18  vss rhigh w=2u l=44u
+Xrt18  dt18  dt19  vss rhigh w=2u l=44u
+Xrt19  dt19  dt20  vss rhigh w=2u l=44u
+Xrt20  dt20  dt21  vss rhigh w=2u l=44u
+Xrt21  dt21  dt22  vss rhigh w=2u l=44u
+Xrt22  dt22  dt23  vss rhigh w=2u l=44u
+Xrt23  dt23  tap   vss rhigh w=2u l=60u
+Xrb0   tap   db1   vss rhigh w=2u l=44u
+Xrb1   db1   db2   vss rhigh w=2u l=44u
+Xrb2   db2   db3   vss rhigh w=2u l=44u
+Xrb3   db3   db4   vss rhigh w=2u l=44u
+Xrb4   db4   db5   vss rhigh w=2u l=44u
+Xrb5   db5   db6   vss rhigh w=2u l=44u
+Xrb6   db6   db7   vss rhigh w=2u l=44u
+Xrb7   db7   db8   vss rhigh w=2u l=44u
+Xrb8   db8   db9   vss rhigh w=2u l=44u
+Xrb9   db9   db10  vss rhigh w=2u l=44u
+Xrb10  db10  db11  vss rhigh w=2u l=44u
+Xrb11  db11  db12  vss rhigh w=2u l=44u
+Xrb12  db12  db13  vss rhigh w=2u l=44u
+Xrb13  db13  db14  vss rhigh w=2u l=44u
+Xrb14  db14  db15  vss rhigh w=2u l=44u
+Xrb15  db15  dh    vss rhigh w=2u l=44u
+Xrh    dh    vss   vss rhigh w=2u l=50.6u
 
-* hysteresis switch, shorts the 35 um unit while bod_n is high
-Xhys    dh     bod_n  vss    vss  sg13_lv_nmos w=0.5u l=0.5u ng=1
+* hysteresis switch
+* The bottom unit is 50.6 um, 1.15 units. Shorting it while bod_n is
+* high moves the tap by 4.2 % of the supply, so the hysteresis stays
+* above 30 mV at the lowest trip (0.81 V). The flip point of the pair
+* does not follow the supply, so this step makes the hysteresis; the
+* switch is 3 % of a unit.
+Xhys   dh    bod_n vss   vss sg13_lv_nmos w=4u l=0.5u ng=1
 
-* reference, 45 units of 50 um rhigh over an NMOS diode of 2.7/40 um
-* The diode's Vgs (about 0.26 V at tt) moves little with the supply,
-* so the comparator sees most of the supply's rise.
-Xrrf0   vdd    rf1    vss rhigh w=0.5u l=50u
-Xrrf1   rf1    rf2    vss rhigh w=0.5u l=50u
-Xrrf2   rf2    rf3    vss rhigh w=0.5u l=50u
-Xrrf3   rf3    rf4    vss rhigh w=0.5u l=50u
-Xrrf4   rf4    rf5    vss rhigh w=0.5u l=50u
-Xrrf5   rf5    rf6    vss rhigh w=0.5u l=50u
-Xrrf6   rf6    rf7    vss rhigh w=0.5u l=50u
-Xrrf7   rf7    rf8    vss rhigh w=0.5u l=50u
-Xrrf8   rf8    rf9    vss rhigh w=0.5u l=50u
-Xrrf9   rf9    rf10   vss rhigh w=0.5u l=50u
-Xrrf10  rf10   rf11   vss rhigh w=0.5u l=50u
-Xrrf11  rf11   rf12   vss rhigh w=0.5u l=50u
-Xrrf12  rf12   rf13   vss rhigh w=0.5u l=50u
-Xrrf13  rf13   rf14   vss rhigh w=0.5u l=50u
-Xrrf14  rf14   rf15   vss rhigh w=0.5u l=50u
-Xrrf15  rf15   rf16   vss rhigh w=0.5u l=50u
-Xrrf16  rf16   rf17   vss rhigh w=0.5u l=50u
-Xrrf17  rf17   rf18   vss rhigh w=0.5u l=50u
-Xrrf18  rf18   rf19   vss rhigh w=0.5u l=50u
-Xrrf19  rf19   rf20   vss rhigh w=0.5u l=50u
-Xrrf20  rf20   rf21   vss rhigh w=0.5u l=50u
-Xrrf21  rf21   rf22   vss rhigh w=0.5u l=50u
-Xrrf22  rf22   rf23   vss rhigh w=0.5u l=50u
-Xrrf23  rf23   rf24   vss rhigh w=0.5u l=50u
-Xrrf24  rf24   rf25   vss rhigh w=0.5u l=50u
-Xrrf25  rf25   rf26   vss rhigh w=0.5u l=50u
-Xrrf26  rf26   rf27   vss rhigh w=0.5u l=50u
-Xrrf27  rf27   rf28   vss rhigh w=0.5u l=50u
-Xrrf28  rf28   rf29   vss rhigh w=0.5u l=50u
-Xrrf29  rf29   rf30   vss rhigh w=0.5u l=50u
-Xrrf30  rf30   rf31   vss rhigh w=0.5u l=50u
-Xrrf31  rf31   rf32   vss rhigh w=0.5u l=50u
-Xrrf32  rf32   rf33   vss rhigh w=0.5u l=50u
-Xrrf33  rf33   rf34   vss rhigh w=0.5u l=50u
-Xrrf34  rf34   rf35   vss rhigh w=0.5u l=50u
-Xrrf35  rf35   rf36   vss rhigh w=0.5u l=50u
-Xrrf36  rf36   rf37   vss rhigh w=0.5u l=50u
-Xrrf37  rf37   rf38   vss rhigh w=0.5u l=50u
-Xrrf38  rf38   rf39   vss rhigh w=0.5u l=50u
-Xrrf39  rf39   rf40   vss rhigh w=0.5u l=50u
-Xrrf40  rf40   rf41   vss rhigh w=0.5u l=50u
-Xrrf41  rf41   rf42   vss rhigh w=0.5u l=50u
-Xrrf42  rf42   rf43   vss rhigh w=0.5u l=50u
-Xrrf43  rf43   rf44   vss rhigh w=0.5u l=50u
-Xrrf44  rf44   nref   vss rhigh w=0.5u l=50u
-Xnd0    nref   nref  nd1    vss  sg13_lv_nmos w=2.7u l=10u ng=1
-Xnd1    nd1    nref  nd2    vss  sg13_lv_nmos w=2.7u l=10u ng=1
-Xnd2    nd2    nref  nd3    vss  sg13_lv_nmos w=2.7u l=10u ng=1
-Xnd3    nd3    nref  vss    vss  sg13_lv_nmos w=2.7u l=10u ng=1
+* pair, one 20/10 um unit against eight
+* A threshold offset of the unit side reaches the trip about 13 times,
+* so it takes 200 um2 of gate (design notes, section 16).
+Xm1    cmp   tap   s1    vss sg13_lv_nmos w=20u l=10u ng=2
+Xm2a   pref  tap   s2    vss sg13_lv_nmos w=20u l=10u ng=2
+Xm2b   pref  tap   s2    vss sg13_lv_nmos w=20u l=10u ng=2
+Xm2c   pref  tap   s2    vss sg13_lv_nmos w=20u l=10u ng=2
+Xm2d   pref  tap   s2    vss sg13_lv_nmos w=20u l=10u ng=2
+Xm2e   pref  tap   s2    vss sg13_lv_nmos w=20u l=10u ng=2
+Xm2f   pref  tap   s2    vss sg13_lv_nmos w=20u l=10u ng=2
+Xm2g   pref  tap   s2    vss sg13_lv_nmos w=20u l=10u ng=2
+Xm2h   pref  tap   s2    vss sg13_lv_nmos w=20u l=10u ng=2
 
-* NMOS and PMOS mirrors, 1:1
-* Units of 2/6 um keep Vsg near 0.48 V at the trip, which leaves the
-* NMOS mirror about 0.4 V of drain. With 0.5/20 um PMOS the trip moved
-* with the PMOS corner again (design notes, section 10).
-Xnm0    pref   nref  nm1    vss  sg13_lv_nmos w=2.7u l=10u ng=1
-Xnm1    nm1    nref  nm2    vss  sg13_lv_nmos w=2.7u l=10u ng=1
-Xnm2    nm2    nref  nm3    vss  sg13_lv_nmos w=2.7u l=10u ng=1
-Xnm3    nm3    nref  vss    vss  sg13_lv_nmos w=2.7u l=10u ng=1
-Xpd0    pref   pref  pd1    vdd  sg13_lv_pmos w=2u l=6u ng=1
-Xpd1    pd1    pref  pd2    vdd  sg13_lv_pmos w=2u l=6u ng=1
-Xpd2    pd2    pref  pd3    vdd  sg13_lv_pmos w=2u l=6u ng=1
-Xpd3    pd3    pref  vdd    vdd  sg13_lv_pmos w=2u l=6u ng=1
-Xpo0    cmp    pref  po1    vdd  sg13_lv_pmos w=2u l=6u ng=1
-Xpo1    po1    pref  po2    vdd  sg13_lv_pmos w=2u l=6u ng=1
-Xpo2    po2    pref  po3    vdd  sg13_lv_pmos w=2u l=6u ng=1
-Xpo3    po3    pref  vdd    vdd  sg13_lv_pmos w=2u l=6u ng=1
+* R1, 8 rppd units of 86.6 kOhm
+Xra0   s2    ra1   vss rppd w=0.5u l=42u b=3
+Xra1   ra1   ra2   vss rppd w=0.5u l=42u b=3
+Xra2   ra2   ra3   vss rppd w=0.5u l=42u b=3
+Xra3   ra3   ra4   vss rppd w=0.5u l=42u b=3
+Xra4   ra4   ra5   vss rppd w=0.5u l=42u b=3
+Xra5   ra5   ra6   vss rppd w=0.5u l=42u b=3
+Xra6   ra6   ra7   vss rppd w=0.5u l=42u b=3
+Xra7   ra7   s1    vss rppd w=0.5u l=42u b=3
 
-* comparator NMOS, 0.6/40 um as four units
-* Under a quarter of the diode's W/L, so at the trip its Vgs is about
-* 0.11 V above the diode's and follows Iref. That is where the wcs
-* rhigh of the slow corners offsets the slow threshold. Its gate loads
-* the 1.45 MOhm tap, so the area stops at 24 um2: at 216 um2 the tap
-* lagged a 5 us dip to 0.70 V by about 4 us and bod_n never rose.
-Xcm0    cmp    tap   cm1    vss  sg13_lv_nmos w=0.6u l=10u ng=1
-Xcm1    cm1    tap   cm2    vss  sg13_lv_nmos w=0.6u l=10u ng=1
-Xcm2    cm2    tap   cm3    vss  sg13_lv_nmos w=0.6u l=10u ng=1
-Xcm3    cm3    tap   vss    vss  sg13_lv_nmos w=0.6u l=10u ng=1
+* R2, 17 units of the same
+* R2/R1 = 17/8 sets the trip flat within about 5 mV from 0 to 70 C
+* (design notes, section 16).
+Xrc0   s1    rc1   vss rppd w=0.5u l=42u b=3
+Xrc1   rc1   rc2   vss rppd w=0.5u l=42u b=3
+Xrc2   rc2   rc3   vss rppd w=0.5u l=42u b=3
+Xrc3   rc3   rc4   vss rppd w=0.5u l=42u b=3
+Xrc4   rc4   rc5   vss rppd w=0.5u l=42u b=3
+Xrc5   rc5   rc6   vss rppd w=0.5u l=42u b=3
+Xrc6   rc6   rc7   vss rppd w=0.5u l=42u b=3
+Xrc7   rc7   rc8   vss rppd w=0.5u l=42u b=3
+Xrc8   rc8   rc9   vss rppd w=0.5u l=42u b=3
+Xrc9   rc9   rc10  vss rppd w=0.5u l=42u b=3
+Xrc10  rc10  rc11  vss rppd w=0.5u l=42u b=3
+Xrc11  rc11  rc12  vss rppd w=0.5u l=42u b=3
+Xrc12  rc12  rc13  vss rppd w=0.5u l=42u b=3
+Xrc13  rc13  rc14  vss rppd w=0.5u l=42u b=3
+Xrc14  rc14  rc15  vss rppd w=0.5u l=42u b=3
+Xrc15  rc15  rc16  vss rppd w=0.5u l=42u b=3
+Xrc16  rc16  vss   vss rppd w=0.5u l=42u b=3
 
-* comparator load, 45 fF of MIM to vdd
-* Slows the snap of the hysteresis loop and filters supply ripple.
-* Tied to vdd, it lifts cmp with a fast supply ramp, so bod_n is high
-* while the reference (1.8 pF of mirror gates behind 6 MOhm, about
-* 11 us) still lags. Tied to vss, cmp stayed low on a 10 us ramp and
-* bod_n fell at 0.38 V. A MOS capacitor here made the transient solver
-* stall at the trip (design notes, section 7).
-Xccmp cmp  vdd  cap_cmim w=5.5u l=5.5u
+* PMOS mirror, 1:1, two 40/10 um in series a side, diode on the wide side
+* Its offset moves the pair's current ratio, which the trip sees about
+* as much as the unit NMOS, hence 800 um2 a side. Its gates hold their
+* charge when the supply drops, so in a dip it keeps sourcing the wide
+* side's old current into cmp while the unit side's falls, and cmp rises
+* within about 1 us.
+Xpd0   pref  pref  pd1   vdd sg13_lv_pmos w=40u l=10u ng=4
+Xpd1   pd1   pref  vdd   vdd sg13_lv_pmos w=40u l=10u ng=4
+Xpo0   cmp   pref  po1   vdd sg13_lv_pmos w=40u l=10u ng=4
+Xpo1   po1   pref  vdd   vdd sg13_lv_pmos w=40u l=10u ng=4
 
-* output: cmp is high while the supply is low
-* The first inverter is long, to limit its current while cmp moves.
-* Four stages in all give bod_n an edge of a few ns, so that the hold
-* latch behind it never sees a slow input (design notes, section 7).
-Xi1p  cmpb cmp  vdd   vdd sg13_lv_pmos w=0.3u l=4u ng=1
-Xi1n  cmpb cmp  vss   vss sg13_lv_nmos w=0.3u l=4u ng=1
-Xi2p  cmp2 cmpb vdd   vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
-Xi2n  cmp2 cmpb vss   vss sg13_lv_nmos w=0.3u l=0.5u ng=1
-Xi3p  cmp3 cmp2 vdd   vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-Xi3n  cmp3 cmp2 vss   vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-Xi4p  bod_n cmp3 vdd  vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-Xi4n  bod_n cmp3 vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* second stage, decides where cmp equals pref
+* cmp alone reaches an inverter's threshold only with the unit NMOS in
+* triode, where its gain is low, so the trip sat above the pair's
+* balance and bod_n rang (design notes, section 16). A PMOS at the
+* mirror's Vsg against a mirrored sink flips at the balance itself.
+* P2 and P3 are 1/1 um: a long P2 loads cmp with its channel and a
+* starved stage slews out2 slowly, which made a dip take 4 to 6 us.
+Xp3    nb    pref  vdd   vdd sg13_lv_pmos w=1u l=1u ng=1
+Xn3    nb    nb    vss   vss sg13_lv_nmos w=1u l=5u ng=1
+Xp2    out2  cmp   vdd   vdd sg13_lv_pmos w=1u l=1u ng=1
+Xn2    out2  nb    vss   vss sg13_lv_nmos w=1u l=5u ng=1
 
-* estimated wiring of the internal nodes, about 2 fF each
-* The block stays a schematic (only the core is drawn).
-xw_cmpb  cmpb    vss cparasitic c=2f
-xw_cmp2  cmp2    vss cparasitic c=2f
-xw_cmp3  cmp3    vss cparasitic c=2f
-xw_dh    dh      vss cparasitic c=2f
-xw_pref  pref    vss cparasitic c=2f
-xw_nref  nref    vss cparasitic c=2f
+* start-up hold, for supply ramps faster than the mirror
+* On a 10 us ramp the mirror's 1600 um2 of gate cannot follow, so cmp
+* stays low and bod_n would fall near 0.5 V. The 96 fF MIM lifts hz with
+* the ramp and Nh holds out2 low. Nz sinks a copy of the second stage's
+* current, so hz falls once the mirror carries its current. On slow
+* ramps and in DC hz stays at vss, and Nh's leakage into out2 does not
+* move the trip.
+Xck    hz    vdd   cap_cmim w=8u l=8u
+Xnz    hz    nb    vss   vss sg13_lv_nmos w=1u l=5u ng=1
+Xnh    out2  hz    vss   vss sg13_lv_nmos w=4u l=0.5u ng=1
+
+* output: out2 is low below the trip, and bod_n high
+* The first inverter is long, to limit its current while out2 moves.
+Xi1p   ob1   out2  vdd   vdd sg13_lv_pmos w=0.3u l=4u ng=1
+Xi1n   ob1   out2  vss   vss sg13_lv_nmos w=0.3u l=4u ng=1
+Xi2p   ob2   ob1   vdd   vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+Xi2n   ob2   ob1   vss   vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+Xi3p   bod_n ob2   vdd   vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xi3n   bod_n ob2   vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* estimated wiring of the internal nodes
+* The block stays a schematic. The tap and the pair's sources run
+* across the pair, about 60 um each.
+xw_tap   tap   vss cparasitic c=6f
+xw_s1    s1    vss cparasitic c=6f
+xw_s2    s2    vss cparasitic c=4f
+xw_pref  pref  vss cparasitic c=3f
+xw_cmp   cmp   vss cparasitic c=3f
+xw_dh    dh    vss cparasitic c=2f
+xw_nb    nb    vss cparasitic c=2f
+xw_out2  out2  vss cparasitic c=2f
+xw_ob1   ob1   vss cparasitic c=2f
+xw_ob2   ob2   vss cparasitic c=2f
+xw_hz    hz    vss cparasitic c=2f
 
 .ends por_bod

@@ -6,7 +6,7 @@ solver_stop: delay core stopping in ngspice at the trigger flip
 * signoff run signoff/por_core.toml at ngspice's default trtol, with the
 * cells inlined and the kit's model folder left to sourcepath. The core
 * is the extracted one, with mismatch seed 10. At the default trtol the
-* run stops near 1.16 ms as the Schmitt trigger flips; with trtol=0.05 it
+* run stops near 1.16 ms as the Schmitt trigger flips; with trtol=0.02 it
 * runs through. make solver-stop runs both (design notes, section 7).
 
 .lib cornerMOSlv.lib mos_ss_mismatch

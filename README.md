@@ -29,7 +29,7 @@ any length, at any time, restarts the whole delay.
                 └─────────────────────────────────────► por_out ──────────────► por_n
                                                            ▲  (hold latch, clear
  por_bod ──────────────────────── bod_n ───────────────────┘   timer, NOR, buffer)
- (rhigh divider, NMOS comparator, rhigh reference over an NMOS diode)
+ (rhigh divider, NMOS pair at a current-density ratio of 8, rppd R1 and R2)
 ```
 
 The blocks are hand-written SPICE subcircuits, one a file under `spice/`.
@@ -39,7 +39,7 @@ The core is drawn by `layout/por_core.py`; the other blocks stay schematics.
 |---|---|---|
 | `por_bias` | `spice/por_bias.spice` | PMOS with its gate at vss over two NMOS diodes, about 0.67 uA |
 | `por_core` | `spice/por_core.spice` | 10:1 NMOS and PMOS mirrors, four 2.5 pF MIM units, stacked switch, Schmitt trigger; drawn |
-| `por_bod` | `spice/por_bod.spice` | NMOS comparator on an rhigh divider against an rhigh-set current through an NMOS diode, with hysteresis |
+| `por_bod` | `spice/por_bod.spice` | NMOS pair at a current-density ratio of 8 on an rhigh divider tap, rppd R1 and R2, PMOS mirror, second stage, start-up hold, hysteresis by a shorted divider unit |
 | `por_out` | `spice/por_out.spice` | hold latch, clear timer, switch drive `dis`, `por_n = NOR(dis, sch_n)` and buffer |
 | `por_wires` | `spice/por_wires.spice` | estimated wiring loads of the top level, outside the core |
 | `por` | `spice/por.spice` | top level (vdd, vss, por_n) |
@@ -55,32 +55,36 @@ mismatch. `make crossings` gives its row on the schematic.
 
 | Figure | Specification | Reached | Run |
 |---|---|---|---|
-| Reset width, 10 us and 10 ms ramps | 0.3 to 5 ms | 0.80 to 2.04 ms (1.23 and 1.78 ms at tt) | `powerup` |
+| Reset width, 10 us and 10 ms ramps | 0.3 to 5 ms | 0.80 to 2.05 ms (1.22 and 1.74 ms at tt) | `powerup` |
 | Highest `por_n` before release | at most 30 % of vdd | under 0.004 % | `powerup` |
-| Falling trip, 30 seeds at tt | 0.78 to 1.00 V | 0.854 to 0.894 V | `trip` |
-| Falling trip, 30 seeds at slow_hot and fast_cold | 0.78 to 1.00 V | 0.801 to 0.971 V | `trip` |
-| Release, 30 seeds at tt, slow_hot and fast_cold | at most 1.04 V | at most 1.016 V (slow_hot) | `trip` |
-| Hysteresis, 30 seeds at tt, slow_hot and fast_cold | 30 to 120 mV | 35.7 to 46.4 mV | `trip` |
-| Hysteresis of the detector alone | 30 to 120 mV | 36.8 to 44.8 mV | `bod` |
-| Falling trip at sf and fs, 0 and 70 C | 0.78 to 1.00 V | 0.804 to 0.971 V | `make crossings`, schematic |
-| Assertion in a 5 us dip to 0.70 V, 10 seeds | at most 5 us | 0.77 to 0.83 us | `dip`, tt |
+| Falling trip, 30 seeds at tt | 0.78 to 1.00 V | 0.873 to 0.902 V | `trip` |
+| Falling trip, 30 seeds at slow_hot and fast_cold | 0.78 to 1.00 V | 0.811 to 0.962 V | `trip` |
+| Release, 30 seeds at tt, slow_hot and fast_cold | at most 1.04 V | at most 1.004 V (slow_hot) | `trip` |
+| Hysteresis, 30 seeds at tt, slow_hot and fast_cold | 30 to 120 mV | 35.2 to 42.1 mV | `trip` |
+| Hysteresis of the detector alone | 30 to 120 mV | 34.5 to 42.6 mV | `bod` |
+| Falling trip of the detector alone at five crossings | 0.78 to 1.00 V | 0.808 to 0.969 V | `bod`, `signoff run signoff/por_crossings.toml`, schematic |
+| Falling trip of the detector alone, 30 seeds at ss_bcs_hot, ff_wcs_cold and ff_wcs_hot | 0.78 to 1.00 V | 0.796 to 0.983 V | `bod`, `signoff run signoff/por_crossings.toml`, schematic |
+| Release of the detector alone at five crossings and with their seeds | at most 1.04 V | at most 1.024 V (ss_bcs_hot, seeds) | `bod`, `signoff run signoff/por_crossings.toml`, schematic |
+| Hysteresis of the detector alone at five crossings and with their seeds | 30 to 120 mV | 33.9 to 41.9 mV | `bod`, `signoff run signoff/por_crossings.toml`, schematic |
+| Falling trip and release at all ten crossings, no mismatch | 0.78 to 1.00 V, at most 1.04 V | 0.808 to 0.969 V, at most 1.009 V | `make crossings`, schematic |
+| Assertion in a 5 us dip to 0.70 V, 10 seeds | at most 5 us | 0.89 to 0.96 us at tt, 0.98 to 1.08 us at slow_cold | `dip` |
 | Width after the dip, 10 seeds | 0.3 to 5 ms | 1.21 to 1.25 ms | `dip`, tt |
-| Width after the dip against power-up, 10 seeds | at least 90 % | 99.75 to 99.77 % | `dip`, tt |
+| Width after the dip against power-up, 10 seeds | at least 90 % | 99.999 to 100 % | `dip`, tt |
 | Full width after 1 and 5 us dips to 0.70 and 0.76 V | no runt | no runt in 20 runs | `dip`, five corners |
-| Width after a 1 us dip in the middle of the delay | at least 90 % | 99.9 to 100.1 % | `middip` |
-| Lowest `por_n` under 60 mVpp ripple | at least 70 % | 99.49 to 99.73 % | `ripple` |
-| Supply current after release | at most 3 uA | 1.26 uA | `iq`, tt |
+| Width after a 1 us dip in the middle of the delay | at least 90 % | 100.1 to 100.2 % | `middip` |
+| Lowest `por_n` under 60 mVpp ripple | at least 70 % | 99.50 to 99.73 % | `ripple` |
+| Supply current after release | at most 3 uA | 2.09 uA | `iq`, tt |
 | Generator current 20 us after the ramp | at least 90 % | 100 % | `startup` |
 | Core delay, 10 seeds at each corner | 0.3 to 5 ms | 0.939 to 1.150 ms | `core`, `signoff run signoff/por_core.toml` |
 | Core layout | DRC and LVS clean | 0 errors, match, 10,691 um2, 162 fF wiring | `signoff run signoff/por_core.toml` |
-| Width spread over corners and ramps (stretch) | at most 2 to 1 | 2.55 to 1 | `powerup` |
+| Width spread over corners and ramps (stretch) | at most 2 to 1 | 2.56 to 1 | `powerup` |
 
-No run stops in ngspice. The configurations set `trtol=0.05`, without
-which about half of the runs stopped with "timestep too small" at a
-regenerative transition (`doc/design_notes.rst`, section 7).
-`signoff/pending` lists the misses of `make crossings` (`doc/crossings.rst`)
-and what is not built yet: the real-number model and its row, its planted
-fault, the layout fault and the datasheet.
+No run stops in ngspice. The configurations set `trtol=0.02`, without
+which runs stopped with "timestep too small" at a regenerative transition:
+about half of them at the default tolerance, and one of 170 at 0.05
+(`doc/design_notes.rst`, sections 7 and 17).
+`signoff/pending` lists what is not built yet: the real-number model and
+its row, its planted fault, the layout fault and the datasheet.
 
 ## 3. Sign-off
 
@@ -89,7 +93,11 @@ The project needs the `signoff` command, which is installed on the machine.
 five corners and with its mismatch seeds, and holds each figure to the
 locked limits in `signoff/por.limits.toml`. `signoff run
 signoff/por_core.toml` checks the drawn core (DRC, LVS, extraction) and its
-delay against `signoff/por_core.limits.toml`. Only a run that ends in
+delay against `signoff/por_core.limits.toml`. `signoff run
+signoff/por_crossings.toml`, the project's own configuration, holds the
+detector alone to the specification's brown-out limits at five crossings
+of the MOS corner against the passives' corner, with mismatch seeds at
+the crossings of the highest and the lowest trip. Only a run that ends in
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is
 listed in `signoff/pending`.
 
@@ -100,11 +108,11 @@ Two commands set up a fresh machine and run the work:
 | Command | Action |
 |---|---|
 | `make powerup` | installs what is missing, then runs the power-up bench at tt on both ramps |
-| `make test` | installs what is missing, then runs the unit tests, builds the core's GDS, runs its own rule checks and `signoff run` of both configurations |
+| `make test` | installs what is missing, then runs the unit tests, builds the core's GDS, runs its own rule checks and `signoff run` of the three configurations |
 
 Other targets stay out of CI. `make blocks` runs the block decks under
 `bench/blocks` at the five corners, `make crossings` at the crossings of
-the corner ranges, and `make solver-stop` runs the kept deck that stops in
+the corner ranges, and `make solver-stop` runs the kept decks that stop in
 ngspice. `make layout` builds `build/gds/por_core.gds`, and
 `make doc/por_core_layout.png` redraws the committed picture of the core.
 `.ci/run` is the CI entry and runs `make test`.
