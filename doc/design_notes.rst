@@ -409,6 +409,11 @@ after 1.57 us at 0 C, but a 1 us dip is not caught. No row of either
 configuration runs dips at the crossings; the detector's response
 against overdrive belongs in the datasheet.
 
+The first run of ``signoff/por_crossings.toml`` refused its three rows
+without seeds: their corners set a supply that the bench ``bod`` never
+uses, since it ramps its own. Each of those rows now gives that as its
+reason.
+
 17. A stop at the trigger's flip with the new detector
 ------------------------------------------------------
 

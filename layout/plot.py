@@ -3,6 +3,7 @@
 # plot.py  Picture of a GDS in the kit's layer colours
 # ==============================================================================
 # Run as: python3 layout/plot.py LAYOUT.gds PICTURE.png, with the klayout module and PDK_ROOT.
+# The picture carries a 10 um grid and a scale bar in um.
 
 import os
 import sys
@@ -13,7 +14,9 @@ SIZE = 900
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
+view.set_config("grid-visible", "true")
+view.set_config("grid-show-ruler", "true")
+view.set_config("grid-micron", "10")
 view.load_layout(sys.argv[1], True)
 view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout",
                                    "tech", "sg13g2.lyp"))
