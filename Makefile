@@ -24,7 +24,7 @@ corner_fast_cold := mos_ff res_bcs cap_bcs dio_ff 0  1.32
 
 BLOCK_DECKS := $(wildcard bench/blocks/*.sp)
 
-.PHONY: install powerup test unit signoff blocks clean
+.PHONY: install powerup test unit signoff blocks model-records clean
 
 # ------------------------------------------------------------------------------
 # Main bench and tests
@@ -151,6 +151,19 @@ solver-stop: $(SOLVER_DIR)/corner.inc
 	sed 's/trtol=0\.05/trtol=0.02/' tests/cases/solver_stop_powerup.sp > $(SOLVER_DIR)/solver_fixed_powerup.sp
 	cd $(SOLVER_DIR) && $(NGSPICE) -b solver_fixed_powerup.sp > solver_fixed_powerup.log 2>&1
 	! grep -i "timestep too small" $(SOLVER_DIR)/solver_fixed_powerup.log
+
+# ------------------------------------------------------------------------------
+# Model records too long for CI: reset width against ramps from 1 us to 1 s,
+# against dip depth and length, with the tt parameters and with the fits of
+# MODEL_CORNERS that an earlier `signoff sim signoff/por.toml model` left
+# ------------------------------------------------------------------------------
+
+MODEL_CORNERS ?= slow_cold fast_hot
+MODEL_FITS     = $(foreach corner,$(MODEL_CORNERS),$(addprefix $(corner)=,$(firstword \
+                 $(wildcard build/signoff/*/spec/model/$(corner)/por_parameters.svh))))
+
+model-records: install
+	$(PYTHON) model/records.py build/model/records.txt $(MODEL_FITS)
 
 clean:
 	rm -rf build

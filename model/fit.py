@@ -77,11 +77,18 @@ def generator_points(figures):
 
 
 def generator_at(points, supply):
+    """The parabola through the points, as model/por.sv evaluates it."""
     (v1, i1), (v2, i2), (v3, i3) = points
-    if supply < v2:
-        current = i1 + (i2 - i1) * (supply - v1) / (v2 - v1)
+    slope_low = (i2 - i1) / (v2 - v1)
+    slope_high = (i3 - i2) / (v3 - v2)
+    curve = (slope_high - slope_low) / (v3 - v1)
+    level = supply
+    if curve > 0:
+        level = max(level, 0.5 * (v1 + v2) - slope_low / (2 * curve))
+    if level > v3:
+        current = i3 + (slope_low + curve * (2 * v3 - v1 - v2)) * (level - v3)
     else:
-        current = i2 + (i3 - i2) * (supply - v2) / (v3 - v2)
+        current = i1 + slope_low * (level - v1) + curve * (level - v1) * (level - v2)
     return max(current, 0.0)
 
 

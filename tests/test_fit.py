@@ -63,17 +63,27 @@ class KnownAnswer(unittest.TestCase):
         self.assertAlmostEqual(charge_time(parameters, 1.2), 1.2e-3, delta=1e-6)
 
     def test_product_between_supplies(self):
-        # 0.5 uA at 1.1 V, so 83.3 against 6 nA
+        # parabola 0.4 + (v - 1) + 1.25 (v - 1)(v - 1.2) uA against 6 nA
         _, product = fit.fit(round_figures(), 1.1)
-        self.assertAlmostEqual(product, 0.5 / 0.006, places=4)
+        self.assertAlmostEqual(product, 0.4875 / 0.006, places=4)
         _, product = fit.fit(round_figures(), 1.3)
-        self.assertAlmostEqual(product, 0.75 / 0.006, places=4)
+        self.assertAlmostEqual(product, 0.7375 / 0.006, places=4)
+
+    def test_extrapolation(self):
+        points = fit.generator_points(round_figures())
+        self.assertAlmostEqual(fit.generator_at(points, 0.9), 0.3375e-6, delta=1e-12)
+        # held at the vertex (0.7 V) below it, so it never rises as the supply falls
+        self.assertAlmostEqual(fit.generator_at(points, 0.3), 0.2875e-6, delta=1e-12)
+        # slope 1.75 uA/V at 1.4 V above the highest point
+        self.assertAlmostEqual(fit.generator_at(points, 1.5), 1.075e-6, delta=1e-12)
 
     def test_extrapolation_never_negative(self):
-        points = fit.generator_points(round_figures())
-        self.assertAlmostEqual(fit.generator_at(points, 0.9), 0.3e-6, delta=1e-12)
-        self.assertEqual(fit.generator_at(points, 0.3), 0.0)
-        self.assertAlmostEqual(fit.generator_at(points, 1.5), 1.05e-6, delta=1e-12)
+        figures = round_figures()
+        figures.update({"gen_low_ua": 0.1, "gen_mid_ua": 0.5, "gen_high_ua": 0.9})
+        points = fit.generator_points(figures)
+        self.assertAlmostEqual(fit.generator_at(points, 0.97), 0.04e-6, delta=1e-12)
+        self.assertEqual(fit.generator_at(points, 0.9), 0.0)
+        self.assertEqual(fit.generator_at(points, 0.0), 0.0)
 
     def test_tt_log(self):
         # 10.1746 pF * 0.632633 * 1.2 V / 6.314 nA
@@ -162,11 +172,8 @@ class BadInput(unittest.TestCase):
 
 @unittest.skipUnless(shutil.which("iverilog"), "iverilog is not installed")
 class ModelWidth(unittest.TestCase):
-    def test_width_from_fit(self):
-        # 1.2 ms of charge plus the clear timer: 384 fF of MIM (scaled by
-        # 10 pF over the drawn 9.99 pF) to 0.6 V at one unit of 0.6 uA / 10
+    def model_width(self, supply):
         parameters, _ = fit.fit(round_figures(), 1.2)
-        clear = parameters["c_clear"] * 0.6 / 0.06e-6
         with tempfile.TemporaryDirectory() as folder:
             with open(os.path.join(folder, "por_parameters.svh"), "w") as handle:
                 handle.write(fit.include_text(parameters, "test"))
@@ -174,11 +181,24 @@ class ModelWidth(unittest.TestCase):
             subprocess.run(["iverilog", "-g2012", "-DPARAMETERS", "-I", folder, "-o", program,
                             os.path.join(ROOT, "model", "por.sv"),
                             os.path.join(ROOT, "model", "ramp_tb.sv")], check=True)
-            output = subprocess.run(["vvp", "-n", program, "+vdd=1.2", "+ramp=1e-5"],
+            output = subprocess.run(["vvp", "-n", program, f"+vdd={supply}", "+ramp=1e-5"],
                                     capture_output=True, text=True, check=True).stdout
         figures = model_bench.figures_of(output, ["width_ms", "unknowns"], "ramp_tb")
-        self.assertAlmostEqual(figures["width_ms"], 1e3 * (1.2e-3 + clear), delta=0.002)
         self.assertEqual(figures["unknowns"], 0)
+        return parameters, figures["width_ms"]
+
+    def test_width_at_a_fitted_supply(self):
+        # 1.2 ms of charge plus the clear timer: 384 fF of MIM (scaled by
+        # 10 pF over the drawn 9.99 pF) to 0.6 V at one unit of 0.6 uA / 10
+        parameters, width = self.model_width(1.2)
+        clear = parameters["c_clear"] * 0.6 / 0.06e-6
+        self.assertAlmostEqual(width, 1e3 * (1.2e-3 + clear), delta=0.002)
+
+    def test_width_between_supplies(self):
+        # 0.4875 uA on the parabola at 1.1 V: 10 pF * 0.66 V / 4.875 nA
+        parameters, width = self.model_width(1.1)
+        clear = parameters["c_clear"] * 0.55 / 0.04875e-6
+        self.assertAlmostEqual(width, 1e3 * (6.6e-12 / 4.875e-9 + clear), delta=0.002)
 
 
 if __name__ == "__main__":

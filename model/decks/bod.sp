@@ -6,10 +6,10 @@ bod: thresholds and response of por_bod
 .include SIGNOFF_HEADER
 .include SIGNOFF_NETLIST
 
-.param low=0.70 edge=0.1u
+.param low=0.70 edge=1u
 
 * up to the corner supply, slow fall to 0.70 V and back, 1 ms each way,
-* then a fast step to 0.70 V for 20 us and back
+* then a dip to 0.70 V with 1 us edges, 20 us at the bottom
 vsupply source 0 pwl(0 0 10u {vdd} 200u {vdd} 1.2m {low} 2.2m {vdd} 2.4m {vdd}
 + {2.4m + edge} {low} {2.42m + edge} {low} {2.42m + 2 * edge} {vdd})
 rsupply source vdd 10
@@ -32,7 +32,7 @@ meas tran t_release when v(bod_n)=half fall=1 td=1.2m
 meas tran v_trip    find v(vdd) at=t_trip
 meas tran v_release find v(vdd) at=t_release
 
-* response to the fast step, from the supply crossing the threshold
+* response in the dip, from the supply crossing the threshold
 let trip_level    = v_trip
 let release_level = v_release
 meas tran t_down   when v(vdd)=trip_level fall=1 td=2.39m
