@@ -16,17 +16,17 @@
 // driver writes, and a 1 us dip is seen at every update of vdd.
 
 module por #(
-    // detector, model/decks/bod.sp: slow ramps for the thresholds, a dip to
-    // 0.70 V with 1 us edges for the response. The response is inertial,
-    // so a shorter excursion is ignored. A 0.1 us step gave 1.28 us at tt
-    // and missed a dip that the transistors assert (bench/dip.sp, 0.8 us
-    // under 0.78 V); the 1 us edges give 1.14 us.
+    // detector por_bod, model/decks/bod.sp: slow ramps for the thresholds,
+    // a dip to 0.70 V with 1 us edges for the response. The response is
+    // inertial, so a shorter excursion is ignored. A 0.1 us step gave
+    // 1.28 us at tt and missed a dip that the transistors assert
+    // (bench/dip.sp, 0.8 us under 0.78 V); the 1 us edges give 1.14 us.
     parameter real v_fall     = 0.8863,     // V, bod_n set below
     parameter real v_hys      = 0.0388,     // V, cleared above v_fall + v_hys
     parameter real t_assert   = 1.135e-6,   // s, trip crossed to bod_n set
     parameter real t_release  = 1.077e-6,   // s, release crossed to bod_n clear
 
-    // generator, model/decks/bias.sp: current at three supplies, ascending
+    // generator por_bias, model/decks/bias.sp: current at three supplies
     parameter real gen_v1     = 1.08,       // V
     parameter real gen_i1     = 0.4576e-6,  // A
     parameter real gen_v2     = 1.20,
@@ -34,28 +34,31 @@ module por #(
     parameter real gen_v3     = 1.32,
     parameter real gen_i3     = 0.7657e-6,
 
-    // mirrors, 10:1 each by design. model/decks/core.sp measures only their
-    // product (generator over charging current), and the fit puts what
-    // differs from 100 on the PMOS ratio.
+    // mirrors of por_core, 10:1 each by design. model/decks/core.sp
+    // measures only their product (generator over charging current), and
+    // the fit puts what differs from 100 on the PMOS ratio.
     parameter real ratio_nmos = 10.0,
     parameter real ratio_pmos = 9.568,
 
-    // delay capacitor, model/decks/core.sp: charging current over charge rate
+    // delay capacitor of por_core, model/decks/core.sp: charging current
+    // over charge rate
     parameter real c_delay    = 10.17e-12,  // F
 
-    // trigger, model/decks/core.sp: vcap swept by a source
+    // trigger of por_core, model/decks/core.sp: vcap swept by a source
     parameter real share_high = 0.6326,     // sch_n falls at vcap > share_high * vdd
     parameter real share_low  = 0.2986,     // sch_n rises at vcap < share_low * vdd
 
-    // switch, model/decks/core.sp: vcap from 0.6 to 0.15 vdd, over ln 4
+    // switch of por_core, model/decks/core.sp: vcap from 0.6 to 0.15 vdd
+    // in tau_switch ln 4
     parameter real tau_switch = 0.0765e-6,  // s
 
     // clear timer of por_out: 384 fF of MIM discharged to vdd / 2 by one
     // NMOS mirror unit; the fit scales it with the delay capacitor
     parameter real c_clear    = 391e-15,    // F
 
-    // lowest supply at which the output stage drives por_n. The logic
-    // loses its state below it, so a collapse restarts the whole reset.
+    // lowest supply at which the output stage of por_out drives por_n, not
+    // fitted but the specification's 0.5 V. The logic loses its state
+    // below it, so a collapse restarts the whole reset.
     parameter real v_on       = 0.5         // V
 ) (
     input  real  vdd,
@@ -87,8 +90,8 @@ module por #(
     // continued above the highest with its slope there, held at its vertex
     // value below a vertex and never below zero. The PMOS runs in triode,
     // so the current bends up with the supply; straight lines through the
-    // points read 12 % low at 0.90 V at tt, the parabola 2 % (bias.sp at
-    // 0.90, 0.95 and 1.0 V).
+    // points read 12 % low at 0.90 V at tt, the parabola 2 % (a run of
+    // bias.sp moved to 0.90, 0.95 and 1.0 V).
     function automatic real i_gen(input real supply);
         real slope_low, slope_high, curve, vertex, level, current;
         slope_low  = (gen_i2 - gen_i1) / (gen_v2 - gen_v1);
