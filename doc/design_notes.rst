@@ -439,3 +439,79 @@ agrees with 0.05 within 0.02 % on the figures, for about 17 % more run
 time. ``tests/cases/solver_stop_powerup.sp`` keeps the stopped run, and
 ``make solver-stop`` shows that it stops at 0.05 and runs through at
 0.02, as does the earlier kept run.
+
+18. Real-number model
+---------------------
+
+The bench ``model`` fits ``model/por.sv`` at each corner from the decks
+under ``model/decks`` and runs it on the 10 us ramp. Its width is within
+0.21 to 2.90 % of the transistors' (``signoff sim signoff/por.toml
+model``, five corners, core extracted, highest at fast_hot). On the 10 ms
+ramp the model's width from ``make model-records`` is within -1.3 to
++3.1 % of ``signoff sim signoff/por.toml powerup --at ramp=1e-2`` at the
+five corners. Two failures were met on the way.
+
+The detector's response was first taken from a step to 0.70 V with
+0.1 us edges, which gave 1.28 us at tt. With it the model ignored a
+0.8 us dip to 0.70 V with 1 us edges that the transistors assert in
+0.93 us (``signoff sim signoff/por.toml dip --corner tt --at
+dip_len=3e-7,5e-7,8e-7 --samples 0``), because on a slow edge the
+detector starts to move before the supply crosses the trip. The response
+is now taken from a dip with 1 us edges, 1.14 us at tt, and the model
+treats the three dips as the transistors do: the 0.8 us dip to 0.70 V
+asserts, the 0.3 and 0.5 us dips do not.
+
+Straight lines through the generator's three fitted points (1.08, 1.2
+and 1.32 V) read 0.238 uA at 0.90 V at tt, where ``model/decks/bias.sp``
+moved to 0.90 V gives 0.271 uA. The 12 % shortfall lengthened the
+model's width on slow ramps, where the delay starts near the release
+level. A parabola through the three points reads 0.266 uA there, 1.6 %
+low, and is what the model now uses.
+
+The model is exact between events and steps on every change of ``vdd``,
+so a 1 s ramp takes 0.05 s in Icarus. Its response is inertial, which
+was compared with the transistors at the three dip lengths above only.
+Below 1.08 V the generator current is extrapolated, and at tt it was
+compared with the deck at 0.90, 0.95 and 1.0 V only (-1.6, -0.7 and
+-0.3 %), so the model's widths on the 100 ms and 1 s ramps have no
+transistor run beside them. The lowest supply at which ``por_n`` is
+driven is the specification's 0.5 V and is not fitted.
+
+19. The planted faults of the generator and of the layout
+----------------------------------------------------------
+
+The mirrors are drawn and run from their extraction, so a slip in the
+mirror ratios of ``spice/por_core.spice`` would not reach any run. The
+circuit fault that moves a figure of the model is therefore placed in the
+generator, which runs as its schematic. ``bias_length`` draws each of the
+five units of the supply-fed PMOS 0.94 um long in place of 9.4 um. In a
+copy of the project ``bench/blocks/bias_current.sp`` gave 2.77 uA against
+0.604 uA at tt, and 1.58 to 4.49 uA against 0.373 to 0.893 uA over the
+five corners (schematic). At tt the width of ``powerup`` fell from 1.225
+to 0.280 ms on the 10 us ramp and from 1.741 to 0.454 ms on the 10 ms ramp
+(``signoff sim signoff/por.toml powerup --corner tt``). ``reset_width``
+catches it at tt, fast_hot and fast_cold on the 10 us ramp, down to
+0.171 ms at fast_cold, while the slow corners stay at 0.47 to 0.56 ms
+(``signoff run signoff/por.toml --only spec,faults``).
+
+The model follows the fitted generator current. The table below gives
+the widths of the bench ``model`` on the 10 us ramp without and with the
+fault (``signoff sim signoff/por.toml model``, core extracted; the runs
+with the fault in a copy of the project with the patch applied).
+
+=========  ==========  ===========  ==========  ===========  ======
+Corner     Model,      Transistors  Model,      Transistors  Error
+           clean (ms)  clean (ms)   fault (ms)  fault (ms)   fault
+=========  ==========  ===========  ==========  ===========  ======
+tt         1.228       1.225        0.279       0.280        0.41 %
+fast_hot   0.859       0.835        0.192       0.190        0.72 %
+=========  ==========  ===========  ==========  ===========  ======
+
+``mirror_unit_width`` types the core layout's mirror unit width as 0.6 um
+in place of 0.5 um, so every unit of both mirrors, dummies too, is drawn
+20 % wider. The ratios hold, KLayout's DRC and ``layout/rules.py`` stay
+clean, and the extracted core's delay at tt moves only from 1.102 to
+1.098 ms (``signoff sim signoff/por_core.toml core --corner tt``). LVS of
+``por_core`` reports each mirror device at W=0.6 against the schematic's
+0.5 and catches it. The fault's build step runs ``make -B layout`` so
+that the copy's GDS is drawn again from the patched script.
