@@ -131,6 +131,47 @@ crossings: $(foreach corner,$(CROSSINGS),build/blocks/$(corner)/corner.inc)
 	$(call run_decks,$(CROSSINGS),$(CROSSING_DECKS))
 
 # ------------------------------------------------------------------------------
+# Datasheet runs on the schematic, outside CI; tables in build/datasheet
+# ------------------------------------------------------------------------------
+
+DATASHEET_CORNERS := $(CORNERS) ff_wcs_cold ff_wcs_hot
+empty             :=
+space             := $(empty) $(empty)
+comma             := ,
+DATASHEET_INCS    := $(foreach corner,$(DATASHEET_CORNERS),build/blocks/$(corner)/corner.inc)
+CHARACTERISE      := $(PYTHON) bench/datasheet/characterise.py --jobs 3
+
+.PHONY: characterise
+
+# supply current after release at every corner, from the sign-off bench
+characterise: $(DATASHEET_INCS) $(CORE_GDS)
+	$(CHARACTERISE) loop response hold dips widths
+	$(SIGNOFF) sim signoff/por.toml iq --corner $(subst $(space),$(comma),$(CORNERS)) --out build/datasheet/iq -j 3
+
+build/datasheet/loop.txt build/datasheet/dips.txt build/datasheet/widths.txt: build/datasheet/%.txt: $(DATASHEET_INCS)
+	$(CHARACTERISE) $*
+
+# ------------------------------------------------------------------------------
+# Datasheet plots, outside CI; matplotlib is installed here for this target
+# ------------------------------------------------------------------------------
+
+PYLIB        := build/pylib
+PLOT_POWERUP := build/plots/powerup
+
+.PHONY: plots
+
+$(PYLIB)/matplotlib/__init__.py:
+	$(PYTHON) -m pip install --target $(PYLIB) matplotlib
+
+# the power-up bench of the sign-off at every corner and ramp, extracted core
+$(PLOT_POWERUP)/spec/values.csv: $(CORE_GDS)
+	$(SIGNOFF) sim signoff/por.toml powerup --out $(PLOT_POWERUP) -j 3
+
+plots: $(PYLIB)/matplotlib/__init__.py $(PLOT_POWERUP)/spec/values.csv build/datasheet/loop.txt \
+       build/datasheet/dips.txt build/datasheet/widths.txt $(CORE_GDS)
+	PYTHONPATH=$(PYLIB) $(PYTHON) doc/plots.py
+
+# ------------------------------------------------------------------------------
 # Kept runs that stop in ngspice at a looser trtol and run through at the
 # configurations' trtol=0.02, outside CI (design notes, sections 7 and 17)
 # ------------------------------------------------------------------------------

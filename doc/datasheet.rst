@@ -1,0 +1,578 @@
+.. ==============================================================================
+.. datasheet.rst  Datasheet of the power-on reset
+.. ==============================================================================
+
+amrun-reset power-on reset with brown-out detection
+===================================================
+
+1. Description
+--------------
+
+amrun-reset is a power-on reset for the 1.2 V core supply of IHP SG13G2,
+built from sg13_lv devices only. Its active-low output ``por_n`` is held low
+from a supply of about 0.4 V, and is released a fixed delay after the supply
+has risen through the brown-out release threshold, whatever the ramp. A later
+fall of the supply below the falling trip asserts ``por_n`` again, and the
+full delay restarts when the supply recovers.
+
+The delay uses the long-reset-time technique. A self-biased generator of
+about 0.67 uA is divided a hundredfold by two 10:1 mirrors, and the 6 nA
+output charges 10 pF of MIM capacitance, which a CMOS Schmitt trigger
+senses. The brown-out detector is an NMOS pair at a current-density ratio of
+8 on an rhigh divider tap, so the trip follows one NMOS threshold and ratios
+of resistor units. A hold latch keeps the capacitor empty until the supply
+has been good and the capacitor empty for about 4 us, so a dip of any length
+that the detector sees restarts the whole delay.
+
+2. Features
+-----------
+
+- Reset width of 0.80 to 2.05 ms over process, 1.08 to 1.32 V and 0 to 70 C,
+  on supply ramps of 10 us and 10 ms
+- Falling trip of 0.81 to 0.96 V and release of at most 1.004 V at the five
+  corners, at 3 sigma of mismatch, untrimmed
+- Hysteresis of 35 to 42 mV
+- Output held low from 0.38 V on a 10 us ramp and from 0.09 V on a 10 ms ramp
+- A dip to 0.70 V that stays below 0.78 V for 0.7 us restarts the full
+  width at the five corners, and shorter ones are ignored without a partial
+  reset
+- 2.09 uA supply current after release (tt, 1.2 V, 27 C)
+- No false reset under 60 mVpp, 10 MHz supply ripple about 1.08 V
+- No trim and no external parts
+- Delay core drawn and extracted, 10,691 um2
+
+3. Pins
+-------
+
+The block has three pins, listed in the table below.
+
+=======  =========  ======================================================
+Pin      Direction  Function
+=======  =========  ======================================================
+vdd      supply     core supply, 1.08 to 1.32 V in operation
+vss      ground     ground and substrate
+por_n    output     reset, active low, for a reset buffer and its wiring
+=======  =========  ======================================================
+
+Every bench loads ``por_n`` with a kit buffer (``sg13g2_buf_1``) and 100 fF
+of wiring, and feeds ``vdd`` through 10 Ohm.
+
+4. Block diagram
+----------------
+
+The block diagram below shows the blocks of ``spice/por.spice``.
+Only ``por_core`` is drawn. The others are schematics with estimated wiring
+loads (``por_wires`` and the 2 fF loads inside ``por_out`` and ``por_bod``).
+
+::
+
+               nbias            +----------- por_core -------------+
+    por_bias ------------------>| mirrors (6 nA) - vcap - Schmitt  |-- sch_n --+
+        |                       | 10 pF MIM, switch <-- dis        |           |
+        |                       +----------------------^-----------+           v
+        +------------------------------------------> por_out -------------> por_n
+                                                       ^  (hold latch, clear
+    por_bod ------------------------ bod_n ------------+   timer, NOR, buffer)
+    (rhigh divider, NMOS pair at a current-density ratio of 8, rppd R1 and R2)
+
+=============  ==============================================================
+Block          Function
+=============  ==============================================================
+``por_bias``   PMOS with its gate at vss over two NMOS diodes, about 0.67 uA
+``por_core``   10:1 NMOS and PMOS mirrors, four 2.5 pF MIM units, stacked
+               discharge switch, six-transistor Schmitt trigger
+``por_bod``    brown-out detector, hysteresis by a shorted divider unit
+``por_out``    hold latch, clear timer, switch drive ``dis``,
+               ``por_n = NOR(dis, sch_n)`` and output buffer
+=============  ==============================================================
+
+5. Operation
+------------
+
+5.1 Power-up
+~~~~~~~~~~~~
+
+While the supply is below the release threshold, ``bod_n`` is high. It sets
+the hold latch, whose output ``dis`` holds the delay capacitor empty and
+``por_n`` low. Once the supply passes the release threshold, ``bod_n`` falls,
+the clear timer runs for about 4 us, and the latch releases the switch. The
+mirror current then charges the capacitor, and ``por_n`` rises when the
+Schmitt trigger flips. The reset width is counted from the supply crossing the
+release threshold to the rise of ``por_n``.
+
+.. figure:: plot_powerup.png
+
+   Power-up on the 10 us and 10 ms ramps at slow_hot, tt and fast_cold
+   (``signoff sim signoff/por.toml powerup``, schematic blocks with the
+   extracted core).
+
+On the 10 ms ramp the width is longer. The supply is still rising through
+most of the delay, and the width is longer at a lower supply (section 8.4).
+
+5.2 Brown-out and dips
+~~~~~~~~~~~~~~~~~~~~~~
+
+A supply below the falling trip raises ``bod_n``, which sets the latch and
+asserts ``por_n`` at once. The latch stays set until the supply has
+recovered and the capacitor has been empty for the clear time, so every dip
+that the detector sees restarts the full width. The detector alone carries
+the hysteresis (figure below). With 100 ns edges, ``bod_n`` also rose as the
+supply returned from short dips at the fast corners, as it does on a fast
+power-up ramp, so even the shortest dip tried there restarted the width
+(section 8.3).
+
+.. figure:: plot_hysteresis.png
+
+   ``bod_n`` against the supply on 2 ms ramps up and down, in the whole reset
+   (``make characterise``, ``loop`` runs, schematic).
+
+.. figure:: plot_dip.png
+
+   A 5 us dip to 0.70 V with 1 us edges at tt, and the restarted reset
+   (``make characterise``, ``dips`` runs, schematic).
+
+6. Electrical characteristics
+-----------------------------
+
+The table below gives the figures of the last full sign-off. Unless a row
+says otherwise they come from ``signoff run signoff/por.toml``, with every
+block a schematic except the core, which is extracted from its layout
+(marked "extracted core"). Rows with seeds give the 3-sigma bounds about the
+mean of 30 or 10 mismatch samples, and the typical value is their mean at
+tt. The other rows give the range over the five corners of the table in
+section 7 without mismatch. Rows from ``make characterise`` are run on the
+schematic with no mismatch (section 8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 7 7 7 5 26 14 10
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Conditions
+     - Run
+     - Netlist
+   * - Supply voltage
+     - 1.08
+     - 1.20
+     - 1.32
+     - V
+     - operating range
+     - five corners
+     -
+   * - Temperature
+     - 0
+     - 27
+     - 70
+     - C
+     - operating range
+     - five corners
+     -
+   * - Falling trip
+     - 0.811
+     - 0.887
+     - 0.962
+     - V
+     - 30 seeds at tt, slow_hot and fast_cold, 2 ms ramps
+     - ``trip``
+     - extracted core
+   * - Rising release
+     - 0.846
+     - 0.926
+     - 1.004
+     - V
+     - as falling trip
+     - ``trip``
+     - extracted core
+   * - Hysteresis
+     - 35.2
+     - 38.9
+     - 42.1
+     - mV
+     - as falling trip
+     - ``trip``
+     - extracted core
+   * - Reset width
+     - 0.799
+     - 1.22
+     - 2.05
+     - ms
+     - 10 us and 10 ms ramps; typical at tt on the 10 us ramp, 1.74 ms on
+       the 10 ms ramp
+     - ``powerup``
+     - extracted core
+   * - Highest ``por_n`` before release
+     -
+     -
+     - 0.0033
+     - % of vdd
+     - from a supply of 0.5 V up to release, both ramps
+     - ``powerup``
+     - extracted core
+   * - Lowest supply from which ``por_n`` is held low
+     -
+     -
+     - 0.38
+     - V
+     - ``por_n`` below 30 % of vdd; 10 us ramp, seven corners; 0.09 V on
+       the 10 ms ramp
+     - ``make characterise``
+     - schematic
+   * - Assertion in a 5 us dip to 0.70 V
+     - 0.89
+     - 0.93
+     - 1.08
+     - us
+     - from the supply falling below 0.78 V; 10 seeds at tt and at
+       slow_cold, 1 us edges
+     - ``dip``
+     - extracted core
+   * - Detector response, 100 mV overdrive
+     - 1.09
+     - 1.57
+     - 2.13
+     - us
+     - from the supply falling through the trip to ``por_n`` asserted,
+       100 ns edge, five corners
+     - ``make characterise``
+     - schematic
+   * - Shortest dip to 0.70 V that restarts the full width
+     - 0.47
+     - 0.67
+     - 0.69
+     - us
+     - time below 0.78 V, 1 us edges, five corners; 1.31 us at ff MOS with
+       wcs passives and 0 C
+     - ``make characterise``
+     - schematic
+   * - ``por_n`` glitch after a dip to 0 V
+     -
+     -
+     - 83
+     - ns
+     - ``por_n`` above half the supply, supply above 0.5 V, before the full
+       reset; 100 ns and 1 us edges, seven corners
+     - ``make characterise``
+     - schematic
+   * - Width after a 5 us dip to 0.70 V
+     - 1.21
+     - 1.23
+     - 1.25
+     - ms
+     - 10 seeds at tt
+     - ``dip``
+     - extracted core
+   * - Width after the dip against power-up
+     - 99.999
+     - 100.000
+     - 100.002
+     - %
+     - 10 seeds at tt, same run
+     - ``dip``
+     - extracted core
+   * - Width after a 1 us dip 0.4 ms into the delay
+     - 100.12
+     - 100.12
+     - 100.17
+     - % of power-up width
+     - dip to 0.70 V, five corners
+     - ``middip``
+     - extracted core
+   * - Lowest ``por_n`` under supply ripple
+     - 99.50
+     - 99.62
+     - 99.73
+     - % of vdd
+     - 20 us of 60 mVpp, 10 MHz square ripple with 1 ns edges about 1.08 V
+     - ``ripple``
+     - extracted core
+   * - Supply current after release
+     -
+     - 2.09
+     -
+     - uA
+     - tt, 1.2 V, 27 C
+     - ``iq``
+     - extracted core
+   * - Generator current 20 us after the ramp
+     - 100
+     - 100
+     -
+     - % of settled
+     - both ramps, five corners
+     - ``startup``
+     - extracted core
+   * - Core delay
+     - 0.939
+     - 1.101
+     - 1.150
+     - ms
+     - core alone fed its nominal bias, 10 seeds at each of the five
+       corners
+     - ``core``, ``signoff run signoff/por_core.toml``
+     - extracted core
+   * - Width spread over corners and ramps
+     -
+     - 2.56
+     -
+     - ratio
+     - longest over shortest reset width; the specification's stretch row
+       asks for at most 2
+     - ``powerup``
+     - extracted core
+
+7. Corners and crossings
+------------------------
+
+Sign-off judges the five corners in the table below. Each pairs the MOS
+corner with the passives' corner that moves the delay the same way.
+
+=========  ====  =========  ======  ======
+Corner     MOS   Passives   Temp    Supply
+=========  ====  =========  ======  ======
+tt         tt    typical    27 C    1.20 V
+slow_cold  ss    wcs        0 C     1.08 V
+fast_hot   ff    bcs        70 C    1.32 V
+slow_hot   ss    wcs        70 C    1.08 V
+fast_cold  ff    bcs        0 C     1.32 V
+=========  ====  =========  ======  ======
+
+The detector is also run where the MOS and passive corners cross, since its
+trip depends on both. ``make crossings`` runs the shortest deck of each
+block at ten crossings of the specification's ranges, and ``signoff run
+signoff/por_crossings.toml`` holds the detector alone to the specification's
+brown-out limits at five of them, with 30 seeds at the crossings of the
+highest and the lowest trip. The table below gives the detector's figures
+(schematic).
+
+==========================================  ==============  ==============  ===============================================
+Figure                                      Ten crossings   With seeds      Run
+==========================================  ==============  ==============  ===============================================
+Falling trip                                0.808 to 0.969  0.796 to 0.983  ``make crossings``; ``por_crossings.toml`` seeds
+Release, highest                            1.009 V         1.024 V         as above
+Hysteresis                                  34.5 to 42.5    33.9 to 41.9    as above, mV
+Generator current                           0.373 to 0.893                  ``make crossings``, uA
+Leakage into vcap, share of charge current  0.17 to 3.31 %                  ``make crossings``
+==========================================  ==============  ==============  ===============================================
+
+The lowest trip sits at ff MOS with wcs passives (0.808 V at 0 C), where a
+dip to 0.70 V has only about 0.11 V of overdrive. Section 8 gives the
+detector's response and the shortest restarting dips at those two crossings
+too.
+
+8. Characterisation
+-------------------
+
+``make characterise`` runs the decks under ``bench/datasheet`` with
+``bench/datasheet/characterise.py``, outside CI, and writes the tables
+``loop.txt``, ``response.txt``, ``hold.txt``, ``dips.txt`` and
+``widths.txt`` under ``build/datasheet``. Every run is the whole reset on
+the schematic (the core as ``spice/por_core.spice``, not extracted), with
+no mismatch, one ngspice thread a run and at most three runs at once,
+in a folder made from the corner files of ``make blocks``. The runs cover
+the five corners and the crossings ff_wcs_cold and ff_wcs_hot, where the
+trip is lowest. The searches run by count, never by time. The figures
+below are from the last run of the target, with the decks and the circuit
+as committed beside this file.
+
+8.1 Lowest supply from which por_n is held low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``por_n`` counts as held low below 30 % of the supply. The ``hold`` runs
+ramp the supply from 0 V in 10 us and in 10 ms, sampled at 2000 points a
+ramp, and give the supply above which ``por_n`` stays below that share up to
+a supply of 0.6 V. The power-up row of section 6 covers the range from
+0.5 V to release. Below 50 mV nothing is judged. The table below gives the
+results.
+
+===========  ==========================  =============  ==========================  =============
+Corner       Held from, 10 us ramp (V)   Highest (%)    Held from, 10 ms ramp (V)   Highest (%)
+===========  ==========================  =============  ==========================  =============
+tt           0.38                        72             0.07                        50
+slow_cold    below 0.05                  6              below 0.05                  19
+fast_hot     0.27                        100            0.09                        68
+slow_hot     below 0.05                  12             0.08                        51
+fast_cold    0.34                        101            0.08                        62
+ff_wcs_cold  0.34                        101            0.08                        61
+ff_wcs_hot   0.27                        100            0.09                        68
+===========  ==========================  =============  ==========================  =============
+
+The highest share is that of ``por_n`` to the supply below the supply from
+which it is held, from 50 mV up.
+
+On the 10 us ramp at tt and at the fast corners, ``por_n`` rises with the
+supply to 72 to 101 % of it and is pulled low once the supply reaches 0.27
+to 0.38 V. At the slow corners it stays below 12 %. On the 10 ms ramp it is
+held from below 0.1 V at every corner.
+
+8.2 Detector response against overdrive
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``response`` runs power up on the 10 us ramp and wait for release. At
+2.5 ms the supply falls in 100 ns to the corner's own falling trip less the
+overdrive, and stays there for 100 us. The trip is the one from the ``loop``
+run at the same corner (2 ms ramps, whole reset). The delay is counted from
+the supply crossing the trip to ``por_n`` falling through half the supply.
+``bod_n`` rises 2 to 14 ns earlier. The table below gives the delay in us.
+
+===========  ========  =====  =====  =====  ======  ======  ======
+Corner       Trip (V)  10 mV  20 mV  50 mV  100 mV  200 mV  300 mV
+===========  ========  =====  =====  =====  ======  ======  ======
+tt           0.887     2.37   2.23   1.91   1.57    1.28    1.53
+slow_cold    0.948     4.09   3.60   2.78   2.12    1.49    1.39
+fast_hot     0.831     1.41   1.36   1.23   1.09    1.12    1.40
+slow_hot     0.946     3.38   3.00   2.33   1.77    1.24    1.37
+fast_cold    0.825     1.71   1.64   1.47   1.28    1.23    1.48
+ff_wcs_cold  0.808     2.57   2.46   2.20   1.92    1.87    2.27
+ff_wcs_hot   0.810     2.11   2.03   1.83   1.67    1.76    2.19
+===========  ========  =====  =====  =====  ======  ======  ======
+
+The response is fastest at 100 to 200 mV of overdrive. At 300 mV the supply
+is down to 0.51 to 0.65 V and the response is slower again. Every
+overdrive was answered within the 100 us. At ff MOS with wcs passives a
+dip to 0.70 V is about 110 mV below the trip and needs about 1.9 us
+(section 11).
+
+8.3 Shortest dip that restarts the full width
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``dips`` runs power up on the 10 us ramp and, at 2.5 ms, drop the supply
+to 0 V or to 0.70 V with linear edges of 100 ns or 1 us, hold it there, and
+raise it again with the same edge. A run restarts the full width when
+``por_n``, counted from the supply's return above 0.78 V, stays low for at
+least 90 % of the power-up width of the same run. A supply below 0.5 V
+counts as reset, and only samples above it are judged. Bisection on the
+length of the flat bottom, eight steps between 1 ns and 5 us, gives the
+shortest restarting dip to within 20 ns, provided that a longer dip never
+restarts less. In every series the outcome changed once between the
+probes, and no probe restarted only part of the width.
+
+The table below gives the shortest flat bottom of a dip to 0.70 V and the
+time below 0.78 V that it makes with its edges. A shorter dip was ignored,
+with ``por_n`` high throughout.
+
+===========  ==================  ============  ================  ============
+Corner       Flat, 100 ns edges  Below 0.78 V  Flat, 1 us edges  Below 0.78 V
+===========  ==================  ============  ================  ============
+tt           0.04 us             0.07 us       0.35 us           0.67 us
+slow_cold    0.72 us             0.77 us       0.18 us           0.60 us
+fast_hot     1 ns or less        0.03 us       0.22 us           0.47 us
+slow_hot     0.14 us             0.18 us       0.06 us           0.48 us
+fast_cold    1 ns or less        0.03 us       0.43 us           0.69 us
+ff_wcs_cold  1 ns or less        0.03 us       1.05 us           1.31 us
+ff_wcs_hot   1 ns or less        0.03 us       0.72 us           0.98 us
+===========  ==================  ============  ================  ============
+
+Every dip to 0 V restarted the full width at every corner with either edge,
+down to the shortest probe (1 ns of flat bottom, 0.12 to 0.15 us below
+0.78 V with 100 ns edges and 1.18 to 1.45 us with 1 us edges). After some
+of them ``por_n`` rose with the returning supply for a few tens of ns
+before it was asserted. The table below gives the longest such glitch with
+the supply above 0.5 V.
+
+===========  ===============  =============
+Corner       100 ns edges     1 us edges
+===========  ===============  =============
+tt           21 ns            none
+slow_cold    30 ns            83 ns
+fast_hot     11 ns            none
+slow_hot     27 ns            34 ns
+fast_cold    14 ns            none
+ff_wcs_cold  15 ns            none
+ff_wcs_hot   13 ns            none
+===========  ===============  =============
+
+8.4 Width against supply and temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``widths`` runs hold the MOS and passives at tt and step the supply and
+the temperature over the specification's ranges, on both ramps. The table
+below gives the reset width in ms.
+
+=====  ====  ======  ======  ======
+Ramp   Temp  1.08 V  1.20 V  1.32 V
+=====  ====  ======  ======  ======
+10 us  0 C   1.417   1.183   1.019
+10 us  27 C  1.448   1.220   1.058
+10 us  70 C  1.459   1.251   1.098
+10 ms  0 C   1.699   1.712   1.695
+10 ms  27 C  1.717   1.735   1.719
+10 ms  70 C  1.710   1.734   1.721
+=====  ====  ======  ======  ======
+
+On the 10 us ramp the width falls by 25 to 28 % from 1.08 to 1.32 V, so
+the charging current grows faster with the supply than the trigger's
+threshold, which is a fixed share of it (design notes, section 1). The
+temperature moves the width by at most 8 %. On the 10 ms ramp the supply
+is still rising through most of the delay, and the width stays within
+1.695 to 1.735 ms over the whole range.
+
+.. figure:: plot_width.png
+
+   Reset width over the five corners and both ramps (left, ``signoff sim
+   signoff/por.toml powerup``, extracted core), and against supply and
+   temperature at tt (right, ``make characterise``, schematic).
+
+10. Layout of the core
+----------------------
+
+``layout/por_core.py`` draws the core (mirrors with dummies, the four MIM
+units, the switch and the trigger). ``signoff run signoff/por_core.toml``
+found no DRC error and an LVS match (112 devices, 6 ports), and extracted
+162 fF of wiring on an area of 10,691 um2. The other blocks are schematics
+and are not drawn.
+
+.. figure:: por_core_layout.png
+
+   Layout of ``por_core`` in the kit's layer colours, with a 10 um grid,
+   drawn from ``build/gds/por_core.gds``.
+
+11. Limits not met
+------------------
+
+The list below gives every figure that misses its limit or a case that the
+design does not catch.
+
+- Reset width spread over the five corners and both ramps is 2.56 to 1
+  (0.799 ms at fast_cold on the 10 us ramp, 2.05 ms at slow_hot on the
+  10 ms ramp), against the specification's stretch row of at most 2 to 1
+  (``powerup``, extracted core). The stretch row gates nothing.
+- At ff MOS with wcs passives and 0 C, a dip to 0.70 V with 1 us edges is
+  caught only once it stays 1.31 us below 0.78 V, so a 1 us dip (the
+  shorter length of the own row ``dip_no_runt``) is not caught. The trip
+  there is 0.81 V, the dip has about 0.11 V of overdrive, and the detector
+  needs 1.92 us at 100 mV (sections 8.2 and 8.3). At 70 C the dip is caught
+  from 0.98 us. A 5 us dip asserts after 1.57 us at 0 C (design notes,
+  section 16). No configuration row runs dips at the crossings.
+- After a dip to 0 V, ``por_n`` rises with the returning supply for up to
+  83 ns (slow_cold, 1 us edges) with the supply above 0.5 V, before the full
+  reset (section 8.3). The delay capacitor keeps its charge through a short
+  collapse, so the trigger output ``sch_n`` stays low, and ``por_n =
+  NOR(dis, sch_n)`` follows the supply until ``bod_n`` sets the hold latch
+  (a copy of the ``dips`` run at slow_cold that also saved ``vcap``,
+  ``dis`` and ``sch_n``). The specification's dip rows run dips to 0.70 and
+  0.76 V only, and no row judges this case.
+
+12. Runs and figures
+--------------------
+
+The figures are generated by ``doc/plots.py`` (``make plots``), which reads
+the waveform tables of the runs named in each caption and draws the layout
+with ``layout/plot.py``. ``make plots`` installs matplotlib into
+``build/pylib`` for itself, outside CI. The PNG files are committed beside
+this file. The table below lists the targets that made the figures of this
+datasheet.
+
+=============================================  ======================================  ==============
+Target or command                              Figures                                 Netlist
+=============================================  ======================================  ==============
+``signoff run signoff/por.toml``               section 6 rows named by bench           extracted core
+``signoff run signoff/por_core.toml``          core delay, DRC, LVS, area              extracted core
+``signoff run signoff/por_crossings.toml``     detector at five crossings              schematic
+``make crossings``                             section 7 table, ten crossings          schematic
+``make characterise``                          section 8, hysteresis and dip figures   schematic
+``signoff sim signoff/por.toml powerup``       power-up and width figures              extracted core
+=============================================  ======================================  ==============
