@@ -135,21 +135,30 @@ crossings: $(foreach corner,$(CROSSINGS),build/blocks/$(corner)/corner.inc)
 # ------------------------------------------------------------------------------
 
 DATASHEET_CORNERS := $(CORNERS) ff_wcs_cold ff_wcs_hot
+DATASHEET_INCS    := $(foreach corner,$(DATASHEET_CORNERS),build/blocks/$(corner)/corner.inc)
+DATASHEET_INPUTS  := $(DATASHEET_INCS) $(wildcard bench/datasheet/*.sp bench/datasheet/*.py) \
+                     bench/measure.py $(wildcard spice/*.spice)
 empty             :=
 space             := $(empty) $(empty)
 comma             := ,
-DATASHEET_INCS    := $(foreach corner,$(DATASHEET_CORNERS),build/blocks/$(corner)/corner.inc)
-CHARACTERISE      := $(PYTHON) bench/datasheet/characterise.py --jobs 3
 
 .PHONY: characterise
 
-# supply current after release at every corner, from the sign-off bench
-characterise: $(DATASHEET_INCS) $(CORE_GDS)
-	$(CHARACTERISE) loop response hold dips widths
-	$(SIGNOFF) sim signoff/por.toml iq --corner $(subst $(space),$(comma),$(CORNERS)) --out build/datasheet/iq -j 3
+characterise: build/datasheet/summary.txt build/datasheet/iq.log
 
-build/datasheet/loop.txt build/datasheet/dips.txt build/datasheet/widths.txt: build/datasheet/%.txt: $(DATASHEET_INCS)
-	$(CHARACTERISE) $*
+build/datasheet/summary.txt: $(DATASHEET_INPUTS)
+	$(PYTHON) bench/datasheet/characterise.py --jobs 3 loop response hold dips widths
+
+# supply current after release at every corner, from the sign-off bench and
+# the extracted core. The row's 3 uA holds at tt alone, so a corner over it is
+# printed as missed and recorded; any other failure stops the target.
+build/datasheet/iq.log: $(CORE_GDS) bench/iq.sp $(wildcard spice/*.spice)
+	mkdir -p $(@D)
+	$(SIGNOFF) sim signoff/por.toml iq --corner $(subst $(space),$(comma),$(CORNERS)) \
+	  --out build/datasheet/iq -j 3 > $@.new 2>&1 || grep -q "^row quiescent_current, missed" $@.new
+	test $$(grep -c "^iq .*supply_ua=" $@.new) -eq $(words $(CORNERS))
+	mv $@.new $@
+	grep "^iq " $@
 
 # ------------------------------------------------------------------------------
 # Datasheet plots, outside CI; matplotlib is installed here for this target
@@ -167,8 +176,8 @@ $(PYLIB)/matplotlib/__init__.py:
 $(PLOT_POWERUP)/spec/values.csv: $(CORE_GDS)
 	$(SIGNOFF) sim signoff/por.toml powerup --out $(PLOT_POWERUP) -j 3
 
-plots: $(PYLIB)/matplotlib/__init__.py $(PLOT_POWERUP)/spec/values.csv build/datasheet/loop.txt \
-       build/datasheet/dips.txt build/datasheet/widths.txt $(CORE_GDS)
+plots: $(PYLIB)/matplotlib/__init__.py $(PLOT_POWERUP)/spec/values.csv build/datasheet/summary.txt \
+       $(CORE_GDS)
 	PYTHONPATH=$(PYLIB) $(PYTHON) doc/plots.py
 
 # ------------------------------------------------------------------------------

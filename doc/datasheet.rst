@@ -27,8 +27,8 @@ that the detector sees restarts the whole delay.
 2. Features
 -----------
 
-- Reset width of 0.80 to 2.05 ms over process, 1.08 to 1.32 V and 0 to 70 C,
-  on supply ramps of 10 us and 10 ms
+- Reset width of 0.80 to 2.05 ms at the five corners of process, supply
+  (1.08 to 1.32 V) and temperature (0 to 70 C), on ramps of 10 us and 10 ms
 - Falling trip of 0.81 to 0.96 V and release of at most 1.004 V at the five
   corners, at 3 sigma of mismatch, untrimmed
 - Hysteresis of 35 to 42 mV
@@ -36,7 +36,8 @@ that the detector sees restarts the whole delay.
 - A dip to 0.70 V that stays below 0.78 V for 0.7 us restarts the full
   width at the five corners, and shorter ones are ignored without a partial
   reset
-- 2.09 uA supply current after release (tt, 1.2 V, 27 C)
+- 2.09 uA supply current after release at tt, 1.2 V and 27 C, and up to
+  4.70 uA at the fast corners
 - No false reset under 60 mVpp, 10 MHz supply ripple about 1.08 V
 - No trim and no external parts
 - Delay core drawn and extracted, 10,691 um2
@@ -137,11 +138,13 @@ power-up ramp, so even the shortest dip tried there restarted the width
 The table below gives the figures of the last full sign-off. Unless a row
 says otherwise they come from ``signoff run signoff/por.toml``, with every
 block a schematic except the core, which is extracted from its layout
-(marked "extracted core"). Rows with seeds give the 3-sigma bounds about the
+(marked "extracted core"). The sign-off's own table calls these rows met on
+the schematic, but the netlist of each of its runs holds the core as
+extracted by Magic. Rows with seeds give the 3-sigma bounds about the
 mean of 30 or 10 mismatch samples, and the typical value is their mean at
 tt. The other rows give the range over the five corners of the table in
-section 7 without mismatch. Rows from ``make characterise`` are run on the
-schematic with no mismatch (section 8).
+section 7 without mismatch. Rows from ``make characterise`` have no
+mismatch and name their netlist (section 8).
 
 .. list-table::
    :header-rows: 1
@@ -290,11 +293,12 @@ schematic with no mismatch (section 8).
      - ``ripple``
      - extracted core
    * - Supply current after release
-     -
+     - 1.32
      - 2.09
-     -
+     - 4.70
      - uA
-     - tt, 1.2 V, 27 C
+     - typical at tt, 1.2 V, 27 C (``iq`` of the sign-off); five corners
+       from ``make characterise``
      - ``iq``
      - extracted core
    * - Generator current 20 us after the ramp
@@ -368,8 +372,12 @@ too.
 
 ``make characterise`` runs the decks under ``bench/datasheet`` with
 ``bench/datasheet/characterise.py``, outside CI, and writes the tables
-``loop.txt``, ``response.txt``, ``hold.txt``, ``dips.txt`` and
-``widths.txt`` under ``build/datasheet``. Every run is the whole reset on
+``loop.txt``, ``response.txt``, ``hold.txt``, ``dips.txt``, ``widths.txt``
+and ``summary.txt`` (the worst row of each) under ``build/datasheet``. It
+also runs the sign-off's ``iq`` bench at all five corners with the
+extracted core (``signoff sim signoff/por.toml iq``, log in
+``build/datasheet/iq.log``), which gives the supply current row of
+section 6. Every other run is the whole reset on
 the schematic (the core as ``spice/por_core.spice``, not extracted), with
 no mismatch, one ngspice thread a run and at most three runs at once,
 in a folder made from the corner files of ``make blocks``. The runs cover
@@ -400,8 +408,8 @@ ff_wcs_cold  0.34                        101            0.08                    
 ff_wcs_hot   0.27                        100            0.09                        68
 ===========  ==========================  =============  ==========================  =============
 
-The highest share is that of ``por_n`` to the supply below the supply from
-which it is held, from 50 mV up.
+The highest share is the largest ratio of ``por_n`` to the supply below
+that supply, counted from 50 mV.
 
 On the 10 us ramp at tt and at the fast corners, ``por_n`` rises with the
 supply to 72 to 101 % of it and is pulled low once the supply reaches 0.27
@@ -533,8 +541,9 @@ and are not drawn.
 11. Limits not met
 ------------------
 
-The list below gives every figure that misses its limit or a case that the
-design does not catch.
+The list below gives every figure that misses its limit, a case that the
+design does not catch, and a figure that exceeds a limit outside the
+limit's own conditions.
 
 - Reset width spread over the five corners and both ramps is 2.56 to 1
   (0.799 ms at fast_cold on the 10 us ramp, 2.05 ms at slow_hot on the
@@ -556,6 +565,12 @@ design does not catch.
   ``dis`` and ``sch_n``). The specification's dip rows run dips to 0.70 and
   0.76 V only, and no row judges this case.
 
+- The supply current after release is 4.70 uA at fast_hot and 4.45 uA at
+  fast_cold (``make characterise``, ``iq``, extracted core). The
+  specification's 3 uA holds at the typical corner, where it is 2.09 uA, so
+  this is no miss of a row, but a design that budgets 3 uA at every corner
+  must allow for it.
+
 12. Runs and figures
 --------------------
 
@@ -574,5 +589,6 @@ Target or command                              Figures                          
 ``signoff run signoff/por_crossings.toml``     detector at five crossings              schematic
 ``make crossings``                             section 7 table, ten crossings          schematic
 ``make characterise``                          section 8, hysteresis and dip figures   schematic
+``make characterise``, ``iq``                  supply current at five corners          extracted core
 ``signoff sim signoff/por.toml powerup``       power-up and width figures              extracted core
 =============================================  ======================================  ==============
