@@ -33,9 +33,9 @@ that the detector sees restarts the whole delay.
   corners, at 3 sigma of mismatch, untrimmed
 - Hysteresis of 35 to 42 mV
 - Output held low from 0.38 V on a 10 us ramp and from 0.09 V on a 10 ms ramp
-- A dip to 0.70 V that stays below 0.78 V for 0.7 us restarts the full
-  width at the five corners, and shorter ones are ignored without a partial
-  reset
+- A dip to 0.70 V that stays below 0.78 V for 0.8 us restarts the full
+  width at the five corners with edges of 100 ns or 1 us, and shorter ones
+  are ignored without a partial reset
 - 2.09 uA supply current after release at tt, 1.2 V and 27 C, and up to
   4.70 uA at the fast corners
 - No false reset under 60 mVpp, 10 MHz supply ripple about 1.08 V
