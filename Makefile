@@ -131,6 +131,56 @@ crossings: $(foreach corner,$(CROSSINGS),build/blocks/$(corner)/corner.inc)
 	$(call run_decks,$(CROSSINGS),$(CROSSING_DECKS))
 
 # ------------------------------------------------------------------------------
+# Datasheet runs on the schematic, outside CI; tables in build/datasheet
+# ------------------------------------------------------------------------------
+
+DATASHEET_CORNERS := $(CORNERS) ff_wcs_cold ff_wcs_hot
+DATASHEET_INCS    := $(foreach corner,$(DATASHEET_CORNERS),build/blocks/$(corner)/corner.inc)
+DATASHEET_INPUTS  := $(DATASHEET_INCS) $(wildcard bench/datasheet/*.sp bench/datasheet/*.py) \
+                     bench/measure.py $(wildcard spice/*.spice)
+empty             :=
+space             := $(empty) $(empty)
+comma             := ,
+
+.PHONY: characterise
+
+characterise: build/datasheet/summary.txt build/datasheet/iq.log
+
+build/datasheet/summary.txt: $(DATASHEET_INPUTS)
+	$(PYTHON) bench/datasheet/characterise.py --jobs 3 loop response hold dips widths
+
+# supply current after release at every corner, from the sign-off bench and
+# the extracted core. The row's 3 uA holds at tt alone, so a corner over it is
+# printed as missed and recorded; any other failure stops the target.
+build/datasheet/iq.log: $(CORE_GDS) bench/iq.sp $(wildcard spice/*.spice)
+	mkdir -p $(@D)
+	$(SIGNOFF) sim signoff/por.toml iq --corner $(subst $(space),$(comma),$(CORNERS)) \
+	  --out build/datasheet/iq -j 3 > $@.new 2>&1 || grep -q "^row quiescent_current, missed" $@.new
+	test $$(grep -c "^iq .*supply_ua=" $@.new) -eq $(words $(CORNERS))
+	mv $@.new $@
+	grep "^iq " $@
+
+# ------------------------------------------------------------------------------
+# Datasheet plots, outside CI; matplotlib is installed here for this target
+# ------------------------------------------------------------------------------
+
+PYLIB        := build/pylib
+PLOT_POWERUP := build/plots/powerup
+
+.PHONY: plots
+
+$(PYLIB)/matplotlib/__init__.py:
+	$(PYTHON) -m pip install --target $(PYLIB) matplotlib
+
+# the power-up bench of the sign-off at every corner and ramp, extracted core
+$(PLOT_POWERUP)/spec/values.csv: $(CORE_GDS)
+	$(SIGNOFF) sim signoff/por.toml powerup --out $(PLOT_POWERUP) -j 3
+
+plots: $(PYLIB)/matplotlib/__init__.py $(PLOT_POWERUP)/spec/values.csv build/datasheet/summary.txt \
+       $(CORE_GDS)
+	PYTHONPATH=$(PYLIB) $(PYTHON) doc/plots.py
+
+# ------------------------------------------------------------------------------
 # Kept runs that stop in ngspice at a looser trtol and run through at the
 # configurations' trtol=0.02, outside CI (design notes, sections 7 and 17)
 # ------------------------------------------------------------------------------
