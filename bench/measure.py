@@ -200,8 +200,16 @@ def dip(data):
         if not recovery:
             raise MeasureError("no recovery of bod_n after the dip")
         width = rise - recovery[-1]
+
+        # highest por_n once the supply is back above 0.5 V and the dip's
+        # floor, up to 1 us before the release
+        level_back = max(0.5, floor)
+        back = first(crossings(time, supply, [level_back] * len(time), "rise", below), "end of the supply dip")
+        shares = [p / v for p, v in zip(window(time, por, back, rise - 1e-6),
+                                        window(time, supply, back, rise - 1e-6))]
         figures.update({"assert_us": 1e6 * (fall - below), "width_ms": 1e3 * width,
-                        "restart_pct": 100.0 * width / first_width})
+                        "restart_pct": 100.0 * width / first_width,
+                        "recovery_assert_pct": 100.0 * max(shares)})
     return figures
 
 

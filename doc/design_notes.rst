@@ -515,3 +515,53 @@ clean, and the extracted core's delay at tt moves only from 1.102 to
 ``por_core`` reports each mirror device at W=0.6 against the schematic's
 0.5 and catches it. The fault's build step runs ``make -B layout`` so
 that the copy's GDS is drawn again from the patched script.
+
+20. Reset released for a moment after a collapse to 0 V
+-------------------------------------------------------
+
+``make characterise`` took the supply to 0 V for 1 ns to 5 us with 100 ns
+and 1 us edges (schematic). Every dip restarted the full width, but
+``por_n`` first followed the returning supply above 0.5 V, for 11 to 30 ns
+with 100 ns edges at all seven corners of the target and for 34 and 83 ns
+with 1 us edges at slow_hot and slow_cold. The collapse leaves the delay
+capacitor charged (0.72 V at slow_cold with the supply at 0 V), so
+``sch_n`` is low, and ``por_n`` then follows ``dis`` alone. The hold latch
+and the clear timer had lost their state: the timer's MIM to vss came
+back empty, which reads as expired, so the latch came back cleared, and
+``dis`` stayed low until ``bod_n`` set the latch at about 0.52 V.
+
+The own row ``collapse_asserted`` now holds the highest ``por_n`` on the
+way back from a 5 us dip to 0 V (and to 0.70 V) to the 30 % of the supply
+that ``asserted_low_supply`` uses on power-up. Four attempts were made in
+``por_out``, each run with ``signoff sim signoff/por.toml dip --at
+dip_low=0 --at dip_len=5e-6`` (schematic blocks, core extracted). The
+table below gives ``recovery_assert_pct`` at slow_cold, the worst corner
+in every run.
+
+=======  ==============================================================  =========
+Attempt  Change                                                          slow_cold
+=======  ==============================================================  =========
+none     the circuit as it was                                           101 %
+1        timer MIM returned to vdd, 24 fF MIM from ``hold`` to vdd      no change
+2        ``hold`` added to the reset NOR                                 52 %
+3        96 fF on ``hold``, its NOR input NMOS 2 um wide                 48.8 %
+4        48 fF MIM from ``hold_n`` to vss, its NMOS from ``hold`` 1 um   44.2 %
+=======  ==============================================================  =========
+
+The first attempt brought the latch back set, but ``dis``, which drives
+the switch gates and about 100 fF in all, cannot follow the latch at
+0.5 V at ss and 0 C, so the reset gate now also takes ``hold`` directly.
+What remains at slow_cold is the output stage itself: between 0.5 and
+0.56 V its inverters have little gain, and ``por_n`` sits near half the
+supply for about 40 ns. The other four corners stay at or under 0.02 %,
+and every dip still restarts the full width (``dip_no_runt``). A complete
+fix needs a defined output below 0.6 V at ss and 0 C, or the delay
+capacitor emptied as the supply collapses, which is a change to the drawn
+core. The row stays in ``signoff/pending`` at 44.2 %.
+
+All four changes are kept. At tt and slow_cold the power-up, dip,
+mid-delay dip, ripple and supply current benches gave the same figures
+as before within 0.1 % (``signoff sim signoff/por.toml powerup dip middip
+ripple iq --corner tt,slow_cold --samples 0``), except the supply current
+after release, which fell from 2.09 to 1.97 uA at tt. The cause of that
+drop was not traced.

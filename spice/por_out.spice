@@ -15,6 +15,8 @@
 * over five switch time constants. The timer is held reset while bod_n
 * is high, so it counts from the end of a dip and not from the empty
 * capacitor. The PMOS are strong, so a new rise of vcap is seen at once.
+* The MIM returns to vdd, so that after a collapse of the supply the
+* timer comes back up with it, not expired.
 Xbdb_p   bod_b   bod_n   vdd     vdd sg13_lv_pmos w=0.5u  l=0.13u ng=1
 Xbdb_n   bod_b   bod_n   vss     vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
 Xdly_p   empty_n sch_n   vdd     vdd sg13_lv_pmos w=1u    l=0.13u ng=1
@@ -25,7 +27,7 @@ Xdly_i0  dly_a   nbias   dly_i1  vss sg13_lv_nmos w=0.5u  l=10u   ng=1
 Xdly_i1  dly_i1  nbias   dly_i2  vss sg13_lv_nmos w=0.5u  l=10u   ng=1
 Xdly_i2  dly_i2  nbias   dly_i3  vss sg13_lv_nmos w=0.5u  l=10u   ng=1
 Xdly_i3  dly_i3  nbias   vss     vss sg13_lv_nmos w=0.5u  l=10u   ng=1
-Xdly_c   empty_n vss     cap_cmim w=16u l=16u
+Xdly_c   empty_n vdd     cap_cmim w=16u l=16u
 
 * sharpen the slow edge of empty_n before it reaches the latch
 * empty_sn is active low like empty_n, with an edge of a few ns
@@ -42,6 +44,11 @@ Xclr_n2  clear   bod_n   vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
 * hold latch, NOR pair
 * hold = NOR(clear, hold_n); hold_n = NOR(bod_n, hold) = NOT dis
+* A supply collapse to 0 V leaves vcap charged and sch_n low, while
+* the latch loses its state. The MIM pair brings the latch back set,
+* with hold following the returning supply.
+Xhld_c   hold    vdd     cap_cmim w=8u l=8u
+Xhdn_c   hold_n  vss     cap_cmim w=4u l=4u
 Xhld_p1  hld_a   clear   vdd     vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 Xhld_p2  hold    hold_n  hld_a   vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 Xhld_n1  hold    clear   vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
@@ -49,15 +56,19 @@ Xhld_n2  hold    hold_n  vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 Xhdn_p1  hdn_a   bod_n   vdd     vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 Xhdn_p2  hold_n  hold    hdn_a   vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 Xhdn_n1  hold_n  bod_n   vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
-Xhdn_n2  hold_n  hold    vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+Xhdn_n2  hold_n  hold    vss     vss sg13_lv_nmos w=1u    l=0.13u ng=1
 
 * switch drive
 Xdis_p   dis     hold_n  vdd     vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 Xdis_n   dis     hold_n  vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
-* reset, NOR(dis, sch_n)
-Xrst_p1  rst_a   dis     vdd     vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+* reset, NOR(hold, dis, sch_n)
+* hold is logically covered by dis, but reaches the gate before the
+* heavily loaded switch line does while the supply comes back from 0 V.
+Xrst_p0  rst_b   hold    vdd     vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+Xrst_p1  rst_a   dis     rst_b   vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 Xrst_p2  ready   sch_n   rst_a   vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+Xrst_n0  ready   hold    vss     vss sg13_lv_nmos w=2u    l=0.13u ng=1
 Xrst_n1  ready   dis     vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 Xrst_n2  ready   sch_n   vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
@@ -77,6 +88,7 @@ xw_hdna  hdn_a   vss cparasitic c=2f
 xw_clra  clr_a   vss cparasitic c=2f
 xw_clr   clear   vss cparasitic c=2f
 xw_rsta  rst_a   vss cparasitic c=2f
+xw_rstb  rst_b   vss cparasitic c=2f
 xw_rdy   ready   vss cparasitic c=2f
 xw_rdyn  ready_n vss cparasitic c=2f
 xw_dlya  dly_a   vss cparasitic c=2f

@@ -113,7 +113,7 @@ class Trip(unittest.TestCase):
 
 
 class Dip(unittest.TestCase):
-    def case(self, second_release, glitch=False):
+    def case(self, second_release, glitch=False, bumps=()):
         def supply(t):
             return piecewise([(0, 0), (10e-6, 1.2), (3e-3, 1.2), (3.001e-3, 0.7),
                               (3.005e-3, 0.7), (3.006e-3, 1.2), (1, 1.2)], t)
@@ -125,6 +125,10 @@ class Dip(unittest.TestCase):
             low = t < 1.208e-3 or 3.002e-3 <= t < second_release
             if glitch and 3.0024e-3 <= t < 3.0028e-3:
                 low = False
+            # part-way levels of por_n after the supply is back above 0.78 V
+            for start, share in bumps:
+                if start <= t < start + 0.4e-6:
+                    return share * supply(t)
             return 0.0 if low else supply(t)
 
         data = table(0.2e-6, 5e-3, vdd=supply, bod_n=bod, por_n=por)
@@ -147,6 +151,22 @@ class Dip(unittest.TestCase):
         self.assertEqual(figures["runt_free"], 0)
         self.assertAlmostEqual(figures["assert_us"], 1.1, delta=0.1)
         self.assertAlmostEqual(figures["width_ms"], 1.2, delta=0.002)
+
+    def test_recovery_level(self):
+        # supply back above 0.78 V at 3.00516 ms; por_n at 40 % of it later
+        figures = measure.dip(self.case(second_release=4.2058e-3, bumps=[(3.0054e-3, 0.4)]))
+        self.assertAlmostEqual(figures["recovery_assert_pct"], 40.0, delta=0.5)
+        self.assertEqual(figures["runt_free"], 1)
+
+    def test_recovery_level_worst_in_both_orders(self):
+        early = measure.dip(self.case(4.2058e-3, bumps=[(3.0054e-3, 0.4), (3.2e-3, 0.2)]))
+        late = measure.dip(self.case(4.2058e-3, bumps=[(3.0054e-3, 0.2), (3.2e-3, 0.4)]))
+        self.assertAlmostEqual(early["recovery_assert_pct"], 40.0, delta=0.5)
+        self.assertAlmostEqual(late["recovery_assert_pct"], 40.0, delta=0.5)
+
+    def test_recovery_level_clean(self):
+        figures = measure.dip(self.case(second_release=4.2058e-3))
+        self.assertLess(figures["recovery_assert_pct"], 0.1)
 
     def test_runt_pulse(self):
         figures = measure.dip(self.case(second_release=3.0068e-3))

@@ -44,6 +44,13 @@ The core is drawn by `layout/por_core.py`; the other blocks stay schematics.
 | `por_wires` | `spice/por_wires.spice` | estimated wiring loads of the top level, outside the core |
 | `por` | `spice/por.spice` | top level (vdd, vss, por_n) |
 
+`model/por.sv` is a real-number SystemVerilog model of the whole reset for
+chip simulations. Its input `vdd` is a real in volts and its output is
+`por_n`. Its parameters are fitted at each corner by the sign-off bench
+`model` from short decks of the blocks (`model/decks`, `model/fit.py`), and
+`model/tb_por.sv` is its self-checking testbench in Icarus Verilog.
+`doc/datasheet.rst` is the datasheet.
+
 ## 2. Results
 
 The table below gives what was reached. Unless a row says otherwise, the
@@ -77,14 +84,18 @@ mismatch. `make crossings` gives its row on the schematic.
 | Generator current 20 us after the ramp | at least 90 % | 100 % | `startup` |
 | Core delay, 10 seeds at each corner | 0.3 to 5 ms | 0.939 to 1.150 ms | `core`, `signoff run signoff/por_core.toml` |
 | Core layout | DRC and LVS clean | 0 errors, match, 10,691 um2, 162 fF wiring | `signoff run signoff/por_core.toml` |
+| Model width against the transistors', 10 us ramp | within 15 % | 0.21 to 2.90 % | `model`, model against the extracted core |
+| Failed checks of the model testbench | none | 0 of 20 | `model_tb`, model |
 | Width spread over corners and ramps (stretch) | at most 2 to 1 | 2.56 to 1 | `powerup` |
 
 No run stops in ngspice. The configurations set `trtol=0.02`, without
 which runs stopped with "timestep too small" at a regenerative transition:
 about half of them at the default tolerance, and one of 170 at 0.05
 (`doc/design_notes.rst`, sections 7 and 17).
-`signoff/pending` lists what is not built yet: the real-number model and
-its row, its planted fault, the layout fault and the datasheet.
+Four planted faults are caught: two on the detector's hysteresis
+(`detector_hysteresis`), the generator's PMOS drawn a tenth as long
+(`reset_width`), and the core's mirror units drawn wider (LVS of
+`por_core`). `signoff/pending` lists what is still open.
 
 ## 3. Sign-off
 
