@@ -532,36 +532,45 @@ back empty, which reads as expired, so the latch came back cleared, and
 
 The own row ``collapse_asserted`` now holds the highest ``por_n`` on the
 way back from a 5 us dip to 0 V (and to 0.70 V) to the 30 % of the supply
-that ``asserted_low_supply`` uses on power-up. Four attempts were made in
+that ``asserted_low_supply`` uses on power-up. Seven attempts were made in
 ``por_out``, each run with ``signoff sim signoff/por.toml dip --at
-dip_low=0 --at dip_len=5e-6`` (schematic blocks, core extracted). The
-table below gives ``recovery_assert_pct`` at slow_cold, the worst corner
-in every run.
+dip_low=0 --at dip_len=5e-6`` (schematic blocks, core extracted, 1 us
+edges, and 100 ns edges where the table gives two figures). The table
+below gives ``recovery_assert_pct`` at slow_cold, the worst corner in
+every run.
 
-=======  ==============================================================  =========
-Attempt  Change                                                          slow_cold
-=======  ==============================================================  =========
-none     the circuit as it was                                           101 %
-1        timer MIM returned to vdd, 24 fF MIM from ``hold`` to vdd      no change
-2        ``hold`` added to the reset NOR                                 52 %
-3        96 fF on ``hold``, its NOR input NMOS 2 um wide                 48.8 %
-4        48 fF MIM from ``hold_n`` to vss, its NMOS from ``hold`` 1 um   44.2 %
-=======  ==============================================================  =========
+=======  ================================================================  ===============
+Attempt  Change                                                            slow_cold
+=======  ================================================================  ===============
+none     the circuit as it was                                             101 %
+1        timer MIM returned to vdd, 24 fF MIM from ``hold`` to vdd        no change
+2        ``hold`` added to the reset NOR                                   52 %
+3        96 fF on ``hold``, its NOR input NMOS 2 um wide                   48.8 %
+4        48 fF MIM from ``hold_n`` to vss, its NMOS from ``hold`` 1 um     44.2 %
+5        ``wake`` in place of ``hold`` at the reset NOR                    44.0 %
+6        ``wake`` also pulls ``por_n`` down through a 4 um NMOS            38.4, 35.1 %
+7        that NMOS 10 um, the MIM on ``wake`` 144 fF                       34.0, 36.6 %
+=======  ================================================================  ===============
 
 The first attempt brought the latch back set, but ``dis``, which drives
 the switch gates and about 100 fF in all, cannot follow the latch at
-0.5 V at ss and 0 C, so the reset gate now also takes ``hold`` directly.
-What remains at slow_cold is the output stage itself: between 0.5 and
-0.56 V its inverters have little gain, and ``por_n`` sits near half the
-supply for about 40 ns. The other four corners stay at or under 0.02 %,
-and every dip still restarts the full width (``dip_no_runt``). A complete
-fix needs a defined output below 0.6 V at ss and 0 C, or the delay
-capacitor emptied as the supply collapses, which is a change to the drawn
-core. The row stays in ``signoff/pending`` at 44.2 %.
+0.5 V at ss and 0 C. ``wake`` is a light copy of ``dis``: a MIM to vdd
+lifts it with the returning supply before any gate can drive, and
+``hold_n`` clears it once the latch clears, so in steady state it is high
+exactly when ``dis`` is. Gated by ``bod_b`` instead of ``hold_n`` it
+failed (54.7 %), because ``bod_n`` is still low at 0.5 V after a collapse
+and ``bod_b`` held ``wake`` down. With ``wake`` the output is no longer
+driven high at any corner. What remains at slow_cold is the charge that
+the 100 fF of reset wiring keeps through the collapse, about 0.17 V when
+the supply passes 0.5 V. Below 0.5 V at ss and 0 C the pull-down has
+little gate drive, and a 30 um pull-down made the figure worse with
+100 ns edges (41.7 %), since its gate loads ``wake``. The other four corners stay
+at or under 0.02 % with 1 us edges, and every dip still restarts the full
+width (``dip_no_runt``). The row stays in ``signoff/pending`` at 34.0 %.
 
-All four changes are kept. At tt and slow_cold the power-up, dip,
-mid-delay dip, ripple and supply current benches gave the same figures
-as before within 0.1 % (``signoff sim signoff/por.toml powerup dip middip
-ripple iq --corner tt,slow_cold --samples 0``), except the supply current
-after release, which fell from 2.09 to 1.97 uA at tt. The cause of that
-drop was not traced.
+Attempts 1, 3, 4 and 7 are kept, with ``wake`` at the reset NOR. The
+power-up, dip, mid-delay dip, ripple, supply current and start-up
+benches at the five corners gave the same rows as before
+(``signoff sim signoff/por.toml powerup dip middip ripple iq startup
+--samples 0``), with the supply current after release at 1.97 uA at tt
+against 2.09 uA before. The cause of that drop was not traced.

@@ -62,13 +62,18 @@ Xhdn_n2  hold_n  hold    vss     vss sg13_lv_nmos w=1u    l=0.13u ng=1
 Xdis_p   dis     hold_n  vdd     vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 Xdis_n   dis     hold_n  vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
-* reset, NOR(hold, dis, sch_n)
-* hold is logically covered by dis, but reaches the gate before the
-* heavily loaded switch line does while the supply comes back from 0 V.
-Xrst_p0  rst_b   hold    vdd     vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+* wake, a copy of dis that follows the supply up
+* Its MIM lifts it with a returning supply before any gate can drive,
+* and hold_n clears it once the latch clears. wake asserts the reset
+* where dis, loaded by the switch gates, is too slow at 0.5 V.
+Xwake_c  wake    vdd     cap_cmim w=12u l=12u
+Xwake_n  wake    hold_n  vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+
+* reset, NOR(wake, dis, sch_n)
+Xrst_p0  rst_b   wake    vdd     vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 Xrst_p1  rst_a   dis     rst_b   vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 Xrst_p2  ready   sch_n   rst_a   vdd sg13_lv_pmos w=1u    l=0.13u ng=1
-Xrst_n0  ready   hold    vss     vss sg13_lv_nmos w=2u    l=0.13u ng=1
+Xrst_n0  ready   wake    vss     vss sg13_lv_nmos w=1u    l=0.13u ng=1
 Xrst_n1  ready   dis     vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 Xrst_n2  ready   sch_n   vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
@@ -78,6 +83,11 @@ Xbuf1_p  ready_n ready   vdd     vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 Xbuf1_n  ready_n ready   vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 Xbuf2_p  por_n   ready_n vdd     vdd sg13_lv_pmos w=4u    l=0.13u ng=1
 Xbuf2_n  por_n   ready_n vss     vss sg13_lv_nmos w=2u    l=0.13u ng=1
+
+* direct pull-down from wake
+* Discharges the charge that the reset wiring keeps through a short
+* collapse, while the buffer chain has no gain yet.
+Xbuf2_w  por_n   wake    vss     vss sg13_lv_nmos w=10u   l=0.13u ng=1
 
 * estimated wiring of the internal nodes, about 2 fF each
 * The block stays a schematic; only the core is drawn.
@@ -89,6 +99,7 @@ xw_clra  clr_a   vss cparasitic c=2f
 xw_clr   clear   vss cparasitic c=2f
 xw_rsta  rst_a   vss cparasitic c=2f
 xw_rstb  rst_b   vss cparasitic c=2f
+xw_wake  wake    vss cparasitic c=2f
 xw_rdy   ready   vss cparasitic c=2f
 xw_rdyn  ready_n vss cparasitic c=2f
 xw_dlya  dly_a   vss cparasitic c=2f
