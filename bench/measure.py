@@ -252,7 +252,8 @@ def ripple(data):
 def iq(data):
     time = data["time"]
     level, por = halves(data, "v(por_n)")
-    release = first(crossings(time, por, level, "rise"), "release of por_n")
+    # por_n can follow the supply up below 0.5 V, which is no release
+    release = first(crossings(time, por, level, "rise", supply_up(data)), "release of por_n")
     start, stop = release + 100e-6, release + 500e-6
     return {"supply_ua": 1e6 * average(time, data["i(vmeter)"], start, stop)}
 

@@ -10,7 +10,7 @@ amrun-reset power-on reset with brown-out detection
 
 amrun-reset is a power-on reset for the 1.2 V core supply of IHP SG13G2,
 built from sg13_lv devices only. Its active-low output ``por_n`` is held low
-from a supply of about 0.4 V, and is released a fixed delay after the supply
+from the lowest supply judged (50 mV), and is released a fixed delay after the supply
 has risen through the brown-out release threshold, whatever the ramp. A later
 fall of the supply below the falling trip asserts ``por_n`` again, and the
 full delay restarts when the supply recovers.
@@ -32,7 +32,8 @@ that the detector sees restarts the whole delay.
 - Falling trip of 0.81 to 0.96 V and release of at most 1.004 V at the five
   corners, at 3 sigma of mismatch, untrimmed
 - Hysteresis of 35 to 42 mV
-- Output held low from 0.38 V on a 10 us ramp and from 0.09 V on a 10 ms ramp
+- Output held below 30 % of the supply from 50 mV up, on ramps of 10 us
+  and 10 ms
 - A dip to 0.70 V that stays below 0.78 V for 0.8 us restarts the full
   width at the five corners with edges of 100 ns or 1 us, and shorter ones
   are ignored without a partial reset
@@ -83,8 +84,9 @@ Block          Function
 ``por_core``   10:1 NMOS and PMOS mirrors, four 2.5 pF MIM units, stacked
                discharge switch, six-transistor Schmitt trigger
 ``por_bod``    brown-out detector, hysteresis by a shorted divider unit
-``por_out``    hold latch, clear timer, switch drive ``dis``,
-               ``por_n = NOR(dis, sch_n)`` and output buffer
+``por_out``    hold latch, clear timer, switch drive ``dis`` and its
+               supply-following copy ``wake``,
+               ``por_n = NOR(wake, dis, sch_n)`` and output buffer
 =============  ==============================================================
 
 5. Operation
@@ -399,22 +401,21 @@ results.
 ===========  ==========================  =============  ==========================  =============
 Corner       Held from, 10 us ramp (V)   Highest (%)    Held from, 10 ms ramp (V)   Highest (%)
 ===========  ==========================  =============  ==========================  =============
-tt           0.38                        72             0.07                        50
-slow_cold    below 0.05                  6              below 0.05                  19
-fast_hot     0.27                        100            0.09                        68
-slow_hot     below 0.05                  12             0.08                        51
-fast_cold    0.34                        101            0.08                        62
-ff_wcs_cold  0.34                        101            0.08                        61
-ff_wcs_hot   0.27                        100            0.09                        68
+tt           below 0.05                  7.2            below 0.05                  5.0
+slow_cold    below 0.05                  6.4            below 0.05                  7.6
+fast_hot     below 0.05                  12.9           below 0.05                  20.5
+slow_hot     below 0.05                  6.6            below 0.05                  5.6
+fast_cold    below 0.05                  8.5            below 0.05                  7.6
+ff_wcs_cold  below 0.05                  7.2            below 0.05                  7.1
+ff_wcs_hot   below 0.05                  11.7           below 0.05                  20.1
 ===========  ==========================  =============  ==========================  =============
 
-The highest share is the largest ratio of ``por_n`` to the supply below
-that supply, counted from 50 mV.
-
-On the 10 us ramp at tt and at the fast corners, ``por_n`` rises with the
-supply to 72 to 101 % of it and is pulled low once the supply reaches 0.27
-to 0.38 V. At the slow corners it stays below 12 %. On the 10 ms ramp it is
-held from below 0.1 V at every corner.
+The highest share is the largest ratio of ``por_n`` to the supply up to
+0.6 V, counted from 50 mV, and it is reached at 50 mV at every corner.
+``wake`` in ``por_out`` follows the supply up through its MIM and pulls
+``por_n`` down from the first millivolts. Before it was added, ``por_n``
+rose with the supply to 72 to 101 % of it on the 10 us ramp at tt and the
+fast corners, up to 0.27 to 0.38 V (design notes, section 20).
 
 8.2 Detector response against overdrive
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -523,6 +524,58 @@ is still rising through most of the delay, and the width stays within
    Reset width over the five corners and both ramps (left, ``signoff sim
    signoff/por.toml powerup``, extracted core), and against supply and
    temperature at tt (right, ``make characterise``, schematic).
+
+9. Records from the real-number model
+-------------------------------------
+
+``model/por.sv`` is a real-number SystemVerilog model of the whole reset
+for chip simulations, with the input ``vdd`` as a real in volts and the
+output ``por_n``. Its parameters are fitted at each corner by the sign-off
+bench ``model`` from short decks of the blocks (generator current at
+1.08, 1.2 and 1.32 V, charging current and capacitance, trigger
+thresholds, detector thresholds and response). On the 10 us ramp its
+width is within 0.21 to 2.90 % of the transistors' at the five corners
+(``signoff sim signoff/por.toml model``, against the extracted core), and
+on the 10 ms ramp within -1.3 to +3.1 % (against ``signoff sim
+signoff/por.toml powerup --at ramp=1e-2``). Below 0.5 V the model holds
+``por_n`` low and loses its logic state, so a collapse restarts the whole
+reset.
+
+Runs that would be too long for the transistors use the model. ``make
+model-records MODEL_CORNERS="slow_cold fast_hot slow_hot fast_cold"``
+runs the model in Icarus Verilog with the tt parameters and with the fits
+that ``signoff sim signoff/por.toml model`` left for the other corners.
+The table below gives the reset width in ms against the supply ramp, from
+0 V to the corner's supply.
+
+======  ======  =========  ========  ========  =========
+Ramp    tt      slow_cold  fast_hot  slow_hot  fast_cold
+======  ======  =========  ========  ========  =========
+1 us    1.227   1.865      0.857     1.967     0.800
+10 us   1.228   1.865      0.859     1.967     0.802
+100 us  1.232   1.866      0.868     1.967     0.812
+1 ms    1.287   1.875      0.972     1.976     0.922
+10 ms   1.737   1.970      1.431     2.067     1.417
+100 ms  1.933   2.238      1.542     2.312     1.571
+1 s     1.959   2.275      1.556     2.340     1.592
+======  ======  =========  ========  ========  =========
+
+On slow ramps the delay starts while the supply is still low, where the
+generator current is smaller, so the width grows with the ramp time
+towards its value at the release level. Over the whole range from 1 us
+to 1 s the model gives 0.80 to 2.34 ms. The widths on the 100 ms and 1 s
+ramps rest on the model's generator current below 1.08 V, which was
+compared with the transistors at tt only (0.90 to 1.0 V, within 1.6 %).
+
+A dip of 5 us with 1 us edges to any level from 0 V up to 5 mV under the
+falling trip asserts the reset and restarts the full width at every
+corner in the model. Against dip length (dips to 0.70 V with 0.1 us
+edges, 0.1 to 100 us at the bottom), dips of 1 us or less are ignored at
+tt, slow_cold and slow_hot and asserted from 1.5 us. At fast_hot and
+fast_cold they are asserted from 1 us. Every asserted dip restarts the
+full width. The model's detector has an inertial response time fitted
+from one dip, so the shortest restarting dip of section 8.3, from the
+transistors, is the figure to use.
 
 10. Layout of the core
 ----------------------

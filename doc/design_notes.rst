@@ -559,18 +559,42 @@ lifts it with the returning supply before any gate can drive, and
 ``hold_n`` clears it once the latch clears, so in steady state it is high
 exactly when ``dis`` is. Gated by ``bod_b`` instead of ``hold_n`` it
 failed (54.7 %), because ``bod_n`` is still low at 0.5 V after a collapse
-and ``bod_b`` held ``wake`` down. With ``wake`` the output is no longer
-driven high at any corner. What remains at slow_cold is the charge that
+and ``bod_b`` held ``wake`` down. In the runs of the row, ``por_n`` is
+no longer driven high at any corner once ``wake`` is in. What remains at slow_cold is the charge that
 the 100 fF of reset wiring keeps through the collapse, about 0.17 V when
 the supply passes 0.5 V. Below 0.5 V at ss and 0 C the pull-down has
 little gate drive, and a 30 um pull-down made the figure worse with
-100 ns edges (41.7 %), since its gate loads ``wake``. The other four corners stay
-at or under 0.02 % with 1 us edges, and every dip still restarts the full
-width (``dip_no_runt``). The row stays in ``signoff/pending`` at 34.0 %.
+100 ns edges (41.7 %), since its gate loads ``wake``. The other four
+corners stay at or under 0.02 % with 1 us edges, and every dip still
+restarts the full width (``dip_no_runt``). The row stays in
+``signoff/pending`` at 34.0 %.
+
+A dip that only touches 0 V (1 us edges and 1 ns at the bottom, the
+``dips`` runs of ``make characterise``) leaves more charge on the
+wiring. ``por_n`` is still at 0.33 V when the supply passes 0.5 V at
+slow_cold, and it stays above half the supply for 83 ns. Such a dip is
+below the falling trip for only 1.45 us, less than the detector needs at
+slow_cold, so the reset has not been asserted yet. It is asserted 83 ns
+later, and the full width restarts. The row judges the 5 us dip of the
+specification's dip row, not this case.
+
+``wake`` also helps the first power-up. Before it, ``por_n`` rose with
+the supply to 72 to 101 % of it on the 10 us ramp at tt and the fast
+corners, and was pulled low only from 0.27 to 0.38 V. Now it stays under
+21 % of the supply from 50 mV up at all seven corners of ``make
+characterise`` on both ramps (``hold`` runs, schematic).
 
 Attempts 1, 3, 4 and 7 are kept, with ``wake`` at the reset NOR. The
 power-up, dip, mid-delay dip, ripple, supply current and start-up
 benches at the five corners gave the same rows as before
 (``signoff sim signoff/por.toml powerup dip middip ripple iq startup
---samples 0``), with the supply current after release at 1.97 uA at tt
-against 2.09 uA before. The cause of that drop was not traced.
+--samples 0``), except the supply current after release, 1.97 uA at tt
+against 2.09 uA before. That drop came from the measurement, not the
+circuit. ``bench/measure.py`` took the first rise of ``por_n`` through
+half the supply as the release, and on the 10 us ramp the old output
+followed the supply up to 0.27 to 0.38 V, so the averaging window lay
+inside the delay, where the trigger's input stage still conducts. The
+measurement now looks for the release above 0.5 V only, as the others do.
+With it, the circuit before these changes gives 1.97 uA at tt and
+3.17 uA at fast_hot (``signoff sim signoff/por.toml iq``), where 2.09 and
+4.70 uA had been recorded.

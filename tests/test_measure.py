@@ -246,6 +246,18 @@ class SupplyCurrent(unittest.TestCase):
         data["i(vmeter)"] = [current(t) for t in data["time"]]
         self.assertAlmostEqual(measure.iq(data)["supply_ua"], 1.4, delta=0.01)
 
+    def test_rise_below_half_a_volt_is_no_release(self):
+        # por_n follows the supply up to 0.3 V on the ramp; the window must
+        # still start 100 us after the release at 1.2 ms
+        def current(t):
+            return 3e-6 if 1.4e-3 <= t < 1.48e-3 else 1e-6
+
+        data = powerup_case(release=1.2e-3)
+        data["v(por_n)"] = [supply if 0.15 < supply < 0.3 and t < 10e-6 else por
+                            for t, supply, por in zip(data["time"], data["v(vdd)"], data["v(por_n)"])]
+        data["i(vmeter)"] = [current(t) for t in data["time"]]
+        self.assertAlmostEqual(measure.iq(data)["supply_ua"], 1.4, delta=0.01)
+
 
 class StartUp(unittest.TestCase):
     def test_share_of_settled(self):

@@ -40,7 +40,7 @@ The core is drawn by `layout/por_core.py`; the other blocks stay schematics.
 | `por_bias` | `spice/por_bias.spice` | PMOS with its gate at vss over two NMOS diodes, about 0.67 uA |
 | `por_core` | `spice/por_core.spice` | 10:1 NMOS and PMOS mirrors, four 2.5 pF MIM units, stacked switch, Schmitt trigger; drawn |
 | `por_bod` | `spice/por_bod.spice` | NMOS pair at a current-density ratio of 8 on an rhigh divider tap, rppd R1 and R2, PMOS mirror, second stage, start-up hold, hysteresis by a shorted divider unit |
-| `por_out` | `spice/por_out.spice` | hold latch, clear timer, switch drive `dis`, `por_n = NOR(dis, sch_n)` and buffer |
+| `por_out` | `spice/por_out.spice` | hold latch, clear timer, switch drive `dis` and its supply-following copy `wake`, `por_n = NOR(wake, dis, sch_n)` and buffer |
 | `por_wires` | `spice/por_wires.spice` | estimated wiring loads of the top level, outside the core |
 | `por` | `spice/por.spice` | top level (vdd, vss, por_n) |
 
@@ -124,6 +124,11 @@ Two commands set up a fresh machine and run the work:
 Other targets stay out of CI. `make blocks` runs the block decks under
 `bench/blocks` at the five corners, `make crossings` at the crossings of
 the corner ranges, and `make solver-stop` runs the kept decks that stop in
-ngspice. `make layout` builds `build/gds/por_core.gds`, and
-`make doc/por_core_layout.png` redraws the committed picture of the core.
-`.ci/run` is the CI entry and runs `make test`.
+ngspice. `make characterise` runs the datasheet's transistor-level tables,
+`make model-records` the model's records against ramp and dip, and
+`make plots` redraws the datasheet's pictures (it installs matplotlib
+under `build/pylib` for itself). `make layout` builds
+`build/gds/por_core.gds`. `.ci/run` is the CI entry and runs `make test`.
+The tools are ngspice, KLayout's Python module, Icarus Verilog for the
+model and the `signoff` command, and `.ci/install` installs the first
+three where they are missing.
