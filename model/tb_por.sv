@@ -72,18 +72,22 @@ module tb_por;
     // passed the release level since the last power-down
     logic released = 1'b0;
 
+    task automatic step_to(input real level);
+        vdd = level;
+        if (vdd > release_level) released = 1'b1;
+        if (!released && vdd >= 0.5 && por_n !== 1'b0) begin
+            check(1'b0, "por_n high below the release level");
+            released = 1'b1;
+        end
+    endtask
+
     task automatic slope(input real level, input real duration, input integer points);
         real start_level;
         integer index;
         start_level = vdd;
         for (index = 1; index <= points; index = index + 1) begin
             #(duration * 1e9 / points);
-            vdd = start_level + (level - start_level) * index / points;
-            if (vdd > release_level) released = 1'b1;
-            if (!released && vdd >= 0.5 && por_n !== 1'b0) begin
-                check(1'b0, "por_n high below the release level");
-                released = 1'b1;
-            end
+            step_to(start_level + (level - start_level) * index / points);
         end
     endtask
 
@@ -104,14 +108,9 @@ module tb_por;
         t_cross = -1.0;
         for (index = 1; index <= points; index = index + 1) begin
             #(duration * 1e9 / points);
-            vdd = start_level + (target - start_level) * index / points;
+            step_to(start_level + (target - start_level) * index / points);
             if (t_cross < 0.0 && (start_level - level) * (vdd - level) <= 0.0)
                 t_cross = now_s();
-            if (vdd > release_level) released = 1'b1;
-            if (!released && vdd >= 0.5 && por_n !== 1'b0) begin
-                check(1'b0, "por_n high below the release level");
-                released = 1'b1;
-            end
         end
     endtask
 
