@@ -37,8 +37,8 @@ that the detector sees restarts the whole delay.
 - A dip to 0.70 V that stays below 0.78 V for 0.8 us restarts the full
   width at the five corners with edges of 100 ns or 1 us, and shorter ones
   are ignored without a partial reset
-- 2.09 uA supply current after release at tt, 1.2 V and 27 C, and up to
-  4.70 uA at the fast corners
+- 1.97 uA supply current after release at tt, 1.2 V and 27 C, and up to
+  3.20 uA at the fast corners
 - No false reset under 60 mVpp, 10 MHz supply ripple about 1.08 V
 - No trim and no external parts
 - Delay core drawn and extracted, 10,691 um2
@@ -212,7 +212,7 @@ mismatch and name their netlist (section 8).
    * - Highest ``por_n`` before release
      -
      -
-     - 0.0033
+     - 0.0024
      - % of vdd
      - from a supply of 0.5 V up to release, both ramps
      - ``powerup``
@@ -220,16 +220,16 @@ mismatch and name their netlist (section 8).
    * - Lowest supply from which ``por_n`` is held low
      -
      -
-     - 0.38
+     - 0.05
      - V
-     - ``por_n`` below 30 % of vdd; 10 us ramp, seven corners; 0.09 V on
-       the 10 ms ramp
+     - ``por_n`` below 30 % of vdd; 10 us and 10 ms ramps, seven corners;
+       50 mV is the lowest supply judged
      - ``make characterise``
      - schematic
    * - Assertion in a 5 us dip to 0.70 V
      - 0.89
      - 0.93
-     - 1.08
+     - 1.09
      - us
      - from the supply falling below 0.78 V; 10 seeds at tt and at
        slow_cold, 1 us edges
@@ -253,13 +253,23 @@ mismatch and name their netlist (section 8).
        wcs passives and 0 C
      - ``make characterise``
      - schematic
-   * - ``por_n`` glitch after a dip to 0 V
+   * - Highest ``por_n`` coming back from a 5 us dip to 0 V
+     -
+     -
+     - 35.0
+     - % of vdd
+     - from a supply of 0.5 V up to 1 us before the release, 1 us edges,
+       five corners; over the 30 % of the power-up row at slow_cold
+       (section 11)
+     - ``dip``
+     - extracted core
+   * - Assertion after a dip that only touches 0 V
      -
      -
      - 83
      - ns
-     - ``por_n`` above half the supply, supply above 0.5 V, before the full
-       reset; 100 ns and 1 us edges, seven corners
+     - ``por_n`` above half the supply after the supply has passed 0.5 V,
+       1 ns at 0 V, 100 ns and 1 us edges, seven corners
      - ``make characterise``
      - schematic
    * - Width after a 5 us dip to 0.70 V
@@ -279,7 +289,7 @@ mismatch and name their netlist (section 8).
      - ``dip``
      - extracted core
    * - Width after a 1 us dip 0.4 ms into the delay
-     - 100.12
+     - 100.04
      - 100.12
      - 100.17
      - % of power-up width
@@ -296,8 +306,8 @@ mismatch and name their netlist (section 8).
      - extracted core
    * - Supply current after release
      - 1.32
-     - 2.09
-     - 4.70
+     - 1.97
+     - 3.20
      - uA
      - typical at tt, 1.2 V, 27 C (``iq`` of the sign-off); five corners
        from ``make characterise``
@@ -320,6 +330,14 @@ mismatch and name their netlist (section 8).
        corners
      - ``core``, ``signoff run signoff/por_core.toml``
      - extracted core
+   * - Model width against the transistors'
+     -
+     -
+     - 2.81
+     - %
+     - 10 us ramp, model fitted at each of the five corners; 0.27 % at tt
+     - ``model``
+     - model, extracted core
    * - Width spread over corners and ramps
      -
      - 2.56
@@ -403,15 +421,18 @@ Corner       Held from, 10 us ramp (V)   Highest (%)    Held from, 10 ms ramp (V
 ===========  ==========================  =============  ==========================  =============
 tt           below 0.05                  7.2            below 0.05                  5.0
 slow_cold    below 0.05                  6.4            below 0.05                  7.6
-fast_hot     below 0.05                  12.9           below 0.05                  20.5
+fast_hot     below 0.05                  12.9           below 0.05                  20.6
 slow_hot     below 0.05                  6.6            below 0.05                  5.6
-fast_cold    below 0.05                  8.5            below 0.05                  7.6
-ff_wcs_cold  below 0.05                  7.2            below 0.05                  7.1
-ff_wcs_hot   below 0.05                  11.7           below 0.05                  20.1
+fast_cold    below 0.05                  8.5            below 0.05                  7.4
+ff_wcs_cold  below 0.05                  7.2            below 0.05                  7.2
+ff_wcs_hot   below 0.05                  11.7           below 0.05                  20.2
 ===========  ==========================  =============  ==========================  =============
 
 The highest share is the largest ratio of ``por_n`` to the supply up to
 0.6 V, counted from 50 mV, and it is reached at 50 mV at every corner.
+Two runs of the target on the same circuit gave shares on the 10 ms ramp
+that differ by up to 0.2 points, and dip figures that differ by up to
+0.2 ns. The cause was not traced, and the tables give the last run.
 ``wake`` in ``por_out`` follows the supply up through its MIM and pulls
 ``por_n`` down from the first millivolts. Before it was added, ``por_n``
 rose with the supply to 72 to 101 % of it on the 10 us ramp at tt and the
@@ -430,11 +451,11 @@ the supply crossing the trip to ``por_n`` falling through half the supply.
 ===========  ========  =====  =====  =====  ======  ======  ======
 Corner       Trip (V)  10 mV  20 mV  50 mV  100 mV  200 mV  300 mV
 ===========  ========  =====  =====  =====  ======  ======  ======
-tt           0.887     2.37   2.23   1.91   1.57    1.28    1.53
-slow_cold    0.948     4.09   3.60   2.78   2.12    1.49    1.39
-fast_hot     0.831     1.41   1.36   1.23   1.09    1.12    1.40
-slow_hot     0.946     3.38   3.00   2.33   1.77    1.24    1.37
-fast_cold    0.825     1.71   1.64   1.47   1.28    1.23    1.48
+tt           0.887     2.37   2.23   1.91   1.57    1.28    1.54
+slow_cold    0.948     4.10   3.60   2.78   2.13    1.49    1.39
+fast_hot     0.831     1.41   1.36   1.23   1.09    1.13    1.40
+slow_hot     0.946     3.38   3.00   2.34   1.77    1.25    1.38
+fast_cold    0.825     1.71   1.64   1.47   1.29    1.23    1.48
 ff_wcs_cold  0.808     2.57   2.46   2.20   1.92    1.87    2.27
 ff_wcs_hot   0.810     2.11   2.03   1.83   1.67    1.76    2.19
 ===========  ========  =====  =====  =====  ======  ======  ======
@@ -477,21 +498,25 @@ ff_wcs_hot   1 ns or less        0.03 us       0.72 us           0.98 us
 
 Every dip to 0 V restarted the full width at every corner with either edge,
 down to the shortest probe (1 ns of flat bottom, 0.12 to 0.15 us below
-0.78 V with 100 ns edges and 1.18 to 1.45 us with 1 us edges). After some
-of them ``por_n`` rose with the returning supply for a few tens of ns
-before it was asserted. The table below gives the longest such glitch with
-the supply above 0.5 V.
+0.78 V with 100 ns edges and 1.18 to 1.45 us with 1 us edges). Such a dip
+is shorter than the detector's response, so ``por_n`` follows the supply
+down without being asserted and keeps part of its charge through the
+bottom. On the way back it stays above half the supply for a short time
+after the supply has passed 0.5 V, and is then asserted for the full
+width. The table below gives that time for the 1 ns bottom. With 5 us at
+0 V it does not occur, and ``por_n`` stays under 35 % of the supply
+(section 6).
 
 ===========  ===============  =============
 Corner       100 ns edges     1 us edges
 ===========  ===============  =============
-tt           21 ns            none
-slow_cold    30 ns            83 ns
-fast_hot     11 ns            none
-slow_hot     27 ns            34 ns
-fast_cold    14 ns            none
-ff_wcs_cold  15 ns            none
-ff_wcs_hot   13 ns            none
+tt           11 ns            none
+slow_cold    22 ns            83 ns
+fast_hot     4 ns             none
+slow_hot     16 ns            30 ns
+fast_cold    7 ns             none
+ff_wcs_cold  7 ns             none
+ff_wcs_hot   4 ns             none
 ===========  ===============  =============
 
 8.4 Width against supply and temperature
@@ -534,8 +559,9 @@ output ``por_n``. Its parameters are fitted at each corner by the sign-off
 bench ``model`` from short decks of the blocks (generator current at
 1.08, 1.2 and 1.32 V, charging current and capacitance, trigger
 thresholds, detector thresholds and response). On the 10 us ramp its
-width is within 0.21 to 2.90 % of the transistors' at the five corners
-(``signoff sim signoff/por.toml model``, against the extracted core), and
+width is within 0.21 to 2.81 % of the transistors' at the five corners
+(``signoff run signoff/por.toml``, bench ``model``, against the extracted
+core), and
 on the 10 ms ramp within -1.3 to +3.1 % (against ``signoff sim
 signoff/por.toml powerup --at ramp=1e-2``). Below 0.5 V the model holds
 ``por_n`` low and loses its logic state, so a collapse restarts the whole
@@ -609,20 +635,22 @@ limit's own conditions.
   needs 1.92 us at 100 mV (sections 8.2 and 8.3). At 70 C the dip is caught
   from 0.98 us. A 5 us dip asserts after 1.57 us at 0 C (design notes,
   section 16). No configuration row runs dips at the crossings.
-- After a dip to 0 V, ``por_n`` rises with the returning supply for up to
-  83 ns (slow_cold, 1 us edges) with the supply above 0.5 V, before the full
-  reset (section 8.3). The delay capacitor keeps its charge through a short
-  collapse, so the trigger output ``sch_n`` stays low, and ``por_n =
-  NOR(dis, sch_n)`` follows the supply until ``bod_n`` sets the hold latch
-  (a copy of the ``dips`` run at slow_cold that also saved ``vcap``,
-  ``dis`` and ``sch_n``). The specification's dip rows run dips to 0.70 and
-  0.76 V only, and no row judges this case.
-
-- The supply current after release is 4.70 uA at fast_hot and 4.45 uA at
+- Coming back from a 5 us dip to 0 V, ``por_n`` reaches 35.0 % of the
+  supply at slow_cold with the supply above 0.5 V, over the 30 % that
+  the power-up row allows (own row ``collapse_asserted``, ``dip``,
+  extracted core). It is the charge that the 100 fF of reset wiring keeps
+  through the collapse, and the output is not driven high. Seven
+  attempts are recorded in the design notes, section 20. The other
+  corners stay under 0.02 %.
+- A dip that only touches 0 V is shorter than the detector's response.
+  ``por_n`` is asserted up to 83 ns after the supply has passed 0.5 V on
+  the way back (slow_cold, 1 us edges, section 8.3), and the full width
+  then restarts. No row judges this case.
+- The supply current after release is 3.20 uA at fast_hot and 2.78 uA at
   fast_cold (``make characterise``, ``iq``, extracted core). The
-  specification's 3 uA holds at the typical corner, where it is 2.09 uA, so
-  this is no miss of a row, but a design that budgets 3 uA at every corner
-  must allow for it.
+  specification's 3 uA holds at the typical corner, where it is 1.97 uA,
+  so this is no miss of a row, but a design that budgets 3 uA at every
+  corner must allow for it.
 
 12. Runs and figures
 --------------------
@@ -644,4 +672,6 @@ Target or command                              Figures                          
 ``make characterise``                          section 8, hysteresis and dip figures   schematic
 ``make characterise``, ``iq``                  supply current at five corners          extracted core
 ``signoff sim signoff/por.toml powerup``       power-up and width figures              extracted core
+``signoff sim signoff/por.toml model``         model width against the transistors    model, extracted core
+``make model-records``                         section 9                               model
 =============================================  ======================================  ==============

@@ -566,8 +566,10 @@ the supply passes 0.5 V. Below 0.5 V at ss and 0 C the pull-down has
 little gate drive, and a 30 um pull-down made the figure worse with
 100 ns edges (41.7 %), since its gate loads ``wake``. The other four
 corners stay at or under 0.02 % with 1 us edges, and every dip still
-restarts the full width (``dip_no_runt``). The row stays in
-``signoff/pending`` at 34.0 %.
+restarts the full width (``dip_no_runt``). With the 2 fF wiring estimate of ``wake`` added,
+the sign-off run gives 35.0 % at slow_cold (``signoff run
+signoff/por.toml``), and the row stays in ``signoff/pending`` at that
+figure.
 
 A dip that only touches 0 V (1 us edges and 1 ns at the bottom, the
 ``dips`` runs of ``make characterise``) leaves more charge on the

@@ -63,7 +63,9 @@ mismatch. `make crossings` gives its row on the schematic.
 | Figure | Specification | Reached | Run |
 |---|---|---|---|
 | Reset width, 10 us and 10 ms ramps | 0.3 to 5 ms | 0.80 to 2.05 ms (1.22 and 1.74 ms at tt) | `powerup` |
-| Highest `por_n` before release | at most 30 % of vdd | under 0.004 % | `powerup` |
+| Highest `por_n` before release | at most 30 % of vdd | under 0.003 % | `powerup` |
+| Lowest supply from which `por_n` stays under 30 % of vdd | none given | 50 mV, the lowest judged, both ramps, seven corners | `make characterise`, schematic |
+| Highest `por_n` coming back from a 5 us dip to 0 V | at most 30 % of vdd | 35.0 % at slow_cold, under 0.03 % elsewhere (not met, listed) | `dip` |
 | Falling trip, 30 seeds at tt | 0.78 to 1.00 V | 0.873 to 0.902 V | `trip` |
 | Falling trip, 30 seeds at slow_hot and fast_cold | 0.78 to 1.00 V | 0.811 to 0.962 V | `trip` |
 | Release, 30 seeds at tt, slow_hot and fast_cold | at most 1.04 V | at most 1.004 V (slow_hot) | `trip` |
@@ -74,17 +76,17 @@ mismatch. `make crossings` gives its row on the schematic.
 | Release of the detector alone at five crossings and with their seeds | at most 1.04 V | at most 1.024 V (ss_bcs_hot, seeds) | `bod`, `signoff run signoff/por_crossings.toml`, schematic |
 | Hysteresis of the detector alone at five crossings and with their seeds | 30 to 120 mV | 33.9 to 41.9 mV | `bod`, `signoff run signoff/por_crossings.toml`, schematic |
 | Falling trip and release at all ten crossings, no mismatch | 0.78 to 1.00 V, at most 1.04 V | 0.808 to 0.969 V, at most 1.009 V | `make crossings`, schematic |
-| Assertion in a 5 us dip to 0.70 V, 10 seeds | at most 5 us | 0.89 to 0.96 us at tt, 0.98 to 1.08 us at slow_cold | `dip` |
+| Assertion in a 5 us dip to 0.70 V, 10 seeds | at most 5 us | 0.89 to 0.96 us at tt, 0.98 to 1.09 us at slow_cold | `dip` |
 | Width after the dip, 10 seeds | 0.3 to 5 ms | 1.21 to 1.25 ms | `dip`, tt |
 | Width after the dip against power-up, 10 seeds | at least 90 % | 99.999 to 100 % | `dip`, tt |
 | Full width after 1 and 5 us dips to 0.70 and 0.76 V | no runt | no runt in 20 runs | `dip`, five corners |
-| Width after a 1 us dip in the middle of the delay | at least 90 % | 100.1 to 100.2 % | `middip` |
+| Width after a 1 us dip in the middle of the delay | at least 90 % | 100.04 to 100.17 % | `middip` |
 | Lowest `por_n` under 60 mVpp ripple | at least 70 % | 99.50 to 99.73 % | `ripple` |
-| Supply current after release | at most 3 uA | 2.09 uA | `iq`, tt |
+| Supply current after release | at most 3 uA | 1.97 uA | `iq`, tt |
 | Generator current 20 us after the ramp | at least 90 % | 100 % | `startup` |
 | Core delay, 10 seeds at each corner | 0.3 to 5 ms | 0.939 to 1.150 ms | `core`, `signoff run signoff/por_core.toml` |
 | Core layout | DRC and LVS clean | 0 errors, match, 10,691 um2, 162 fF wiring | `signoff run signoff/por_core.toml` |
-| Model width against the transistors', 10 us ramp | within 15 % | 0.21 to 2.90 % | `model`, model against the extracted core |
+| Model width against the transistors', 10 us ramp | within 15 % | 0.21 to 2.81 % | `model`, model against the extracted core |
 | Failed checks of the model testbench | none | 0 of 20 | `model_tb`, model |
 | Width spread over corners and ramps (stretch) | at most 2 to 1 | 2.56 to 1 | `powerup` |
 
@@ -95,7 +97,9 @@ about half of them at the default tolerance, and one of 170 at 0.05
 Four planted faults are caught: two on the detector's hysteresis
 (`detector_hysteresis`), the generator's PMOS drawn a tenth as long
 (`reset_width`), and the core's mirror units drawn wider (LVS of
-`por_core`). `signoff/pending` lists what is still open.
+`por_core`). `signoff/pending` lists what is still open: the own row
+`collapse_asserted`, missed at slow_cold after seven recorded attempts
+(`doc/design_notes.rst`, section 20).
 
 ## 3. Sign-off
 
