@@ -19,7 +19,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.dirname(HERE))
 
-from measure import MeasureError, crossings, first, load, powerup, trip  # noqa: E402
+from measure import MeasureError, crossings, first, load, powerup, supply_up, trip  # noqa: E402
 
 # a CMOS input reads below 30 % of its supply as low
 LOW_SHARE = 0.3
@@ -80,8 +80,7 @@ def hold_level(data):
     if max(supply) < 2 * SUPPLY_FLOOR:
         raise MeasureError("supply never rises")
     stop = len(time)
-    rises = crossings(time, por, [0.5 * value for value in supply], "rise", first(
-        crossings(time, supply, [JUDGED] * len(time), "rise"), "supply crossing 0.5 V"))
+    rises = crossings(time, por, [0.5 * value for value in supply], "rise", supply_up(data))
     if rises:
         stop = next(index for index, moment in enumerate(time) if moment >= rises[0])
 
@@ -106,8 +105,7 @@ def hold_level(data):
 def power_up_width(data):
     time = data["time"]
     level = [0.5 * value for value in data["v(vdd)"]]
-    start = first(crossings(time, data["v(vdd)"], [JUDGED] * len(time), "rise"), "supply crossing 0.5 V")
-    crossing = first(crossings(time, data["v(bod_n)"], level, "fall", start), "power-up fall of bod_n")
+    crossing = first(crossings(time, data["v(bod_n)"], level, "fall", supply_up(data)), "power-up fall of bod_n")
     release = first(crossings(time, data["v(por_n)"], level, "rise", crossing), "power-up release")
     return crossing, release
 
