@@ -8,7 +8,7 @@ dip: brown-out dip after power-up and the restarted reset
 
 * dip_len is the time below dip_low + 80 mV, edges included
 .param ramp=1e-5 dip_len=5u dip_low=0.70
-.param start=6m edge=1u
+.param start=3m edge=1u
 .param bottom={dip_len - 2 * edge * 0.08 / (vdd - dip_low)}
 
 vsupply source 0 pwl(0 0 {ramp} {vdd} {start} {vdd} {start + edge} {dip_low}
@@ -23,7 +23,7 @@ xwire por_n 0 cparasitic c=100f
 * dip level for the measurement, not connected to the circuit
 vlevel level 0 {dip_low}
 
-.tran 1u {start + 7m} 0 2u
+.tran 1u {start + 3.5m} 0 2u
 
 .control
 set wr_singlescale

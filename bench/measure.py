@@ -16,6 +16,9 @@ import sys
 # reset release threshold on por_n, as a share of the supply
 HALF = 0.5
 
+# supply below which a dip must assert the reset within 5 us, in volts
+DIP_FROM = 0.78
+
 # the specification's window for a full reset, in seconds
 WIDTH_MIN = 0.3e-3
 WIDTH_MAX = 5e-3
@@ -181,6 +184,7 @@ def dip(data):
     first_width = first_release - first_fall
 
     below = first(crossings(time, supply, [floor] * len(time), "fall", first_release), "supply dip")
+    dip_from = first(crossings(time, supply, [DIP_FROM] * len(time), "fall", first_release), "supply below 0.78 V")
     pulses = []
     for fall in crossings(time, por, level, "fall", first_release):
         rise = crossings(time, por, level, "rise", fall)
@@ -189,25 +193,27 @@ def dip(data):
 
     figures = {"runt_free": runt_free}
     if pulses:
-        # assertion at the first fall; width up to the last release, from
-        # the last recovery of bod_n before it, so that a runt before the
-        # detector asserts still leaves the restarted width measurable
-        fall = pulses[0][0]
+        # width up to the last release, from the last recovery of bod_n
+        # before it, so that a runt before the detector asserts still leaves
+        # the restarted width measurable. A dip too fast for the detector
+        # leaves bod_n low, and the width then runs from the supply's return.
         rise = pulses[-1][1]
         if rise is None:
             raise MeasureError("no release after the dip")
+        level_back = max(0.5, floor)
+        back = first(crossings(time, supply, [level_back] * len(time), "rise", below), "end of the supply dip")
         recovery = [t for t in crossings(time, bod, level, "fall", below) if t < rise]
-        if not recovery:
-            raise MeasureError("no recovery of bod_n after the dip")
-        width = rise - recovery[-1]
+        width = rise - max(recovery + [back])
 
         # highest por_n once the supply is back above 0.5 V and the dip's
         # floor, up to 1 us before the release
-        level_back = max(0.5, floor)
-        back = first(crossings(time, supply, [level_back] * len(time), "rise", below), "end of the supply dip")
         shares = [p / v for p, v in zip(window(time, por, back, rise - 1e-6),
                                         window(time, supply, back, rise - 1e-6))]
-        figures.update({"assert_us": 1e6 * (fall - below), "width_ms": 1e3 * width,
+        # a reset already asserted when the supply crosses 0.78 V counts as 0
+        asserted = [max(down, dip_from) for down, up in pulses if up is None or up > dip_from]
+        if not asserted:
+            raise MeasureError("no reset asserted after the supply fell below 0.78 V")
+        figures.update({"assert_us": 1e6 * (asserted[0] - dip_from), "width_ms": 1e3 * width,
                         "restart_pct": 100.0 * width / first_width,
                         "recovery_assert_pct": 100.0 * max(shares)})
     return figures

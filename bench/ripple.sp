@@ -5,13 +5,13 @@ ripple: square supply ripple about 1.08 V after release
 
 .include spice/por.spice
 .include sg13g2_stdcell.spice
-.param ramp=1e-5 start=6m
+.param ramp=1e-5 start=6m centre=1.08
 
-* power-up to the corner's supply, then down to 1.08 V, the bottom of the
-* range, where the ripple comes closest to the trip; then 60 mVpp at 10 MHz
-* with 1 ns edges, 200 periods, centred on 1.08 V
-vsupply source middle pwl(0 0 {ramp} {vdd} {start - 100u} {vdd} {start - 90u} 1.08
-+ {start - 2u} 1.08 {start - 1u} 1.05)
+* power-up to the corner's supply, then down to the centre, by default
+* 1.08 V, the bottom of the range, where the ripple comes closest to the
+* trip; then 60 mVpp at 10 MHz with 1 ns edges, 200 periods
+vsupply source middle pwl(0 0 {ramp} {vdd} {start - 100u} {vdd} {start - 90u} {centre}
++ {start - 2u} {centre} {start - 1u} {centre - 0.03})
 vripple middle 0 pulse(0 0.06 {start} 1n 1n 49n 100n 200)
 rsupply source vdd 10
 

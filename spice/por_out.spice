@@ -36,14 +36,15 @@ Xemp_n1  empty    empty_n  vss     vss sg13_lv_nmos w=0.3u  l=0.5u  ng=1
 Xemp_p2  empty_sn empty    vdd     vdd sg13_lv_pmos w=0.5u  l=0.13u ng=1
 Xemp_n2  empty_sn empty    vss     vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
 
-* latch clear, blocked while bod_n is high
+* latch clear, blocked while bod_n or drop is high
 Xclr_p1  clr_a   empty_sn vdd     vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 Xclr_p2  clear   bod_n   clr_a   vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 Xclr_n1  clear   empty_sn vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 Xclr_n2  clear   bod_n   vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+Xclr_n3  clear   drop    vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
 * hold latch, NOR pair
-* hold = NOR(clear, hold_n); hold_n = NOR(bod_n, hold) = NOT dis
+* hold = NOR(clear, hold_n); hold_n = NOR(bod_n, drop, hold) = NOT dis
 * A supply collapse to 0 V leaves vcap charged and sch_n low, while
 * the latch loses its state. The MIM pair brings the latch back set,
 * with hold following the returning supply.
@@ -57,6 +58,7 @@ Xhdn_p1  hdn_a   bod_n   vdd     vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 Xhdn_p2  hold_n  hold    hdn_a   vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 Xhdn_n1  hold_n  bod_n   vss     vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 Xhdn_n2  hold_n  hold    vss     vss sg13_lv_nmos w=1u    l=0.13u ng=1
+Xhdn_n3  hold_n  drop    vss     vss sg13_lv_nmos w=1u    l=0.13u ng=1
 
 * switch drive
 Xdis_p   dis     hold_n  vdd     vdd sg13_lv_pmos w=1u    l=0.13u ng=1
@@ -89,6 +91,43 @@ Xbuf2_n  por_n   ready_n vss     vss sg13_lv_nmos w=2u    l=0.13u ng=1
 * collapse, while the buffer chain has no gain yet.
 Xbuf2_w  por_n   wake    vss     vss sg13_lv_nmos w=10u   l=0.13u ng=1
 
+* ------------------------------------------------------------------
+* Fast-drop term
+* ------------------------------------------------------------------
+* A supply that falls to 0.45 V or below within a microsecond outruns
+* the detector, whose stages have no gain left down there. vmem keeps
+* the old supply on a MIM and powers the term, so drop can set the
+* latch and pull por_n down whatever the supply has fallen to.
+
+* supply memory
+* 600 fF holds vmem within about 0.3 V through a 5 us dip. The diode
+* charges it to within about 0.1 V of vdd in a few hundred us and never
+* returns the charge to a falling supply.
+Xmem_c   vmem    vss     cap_cmim w=20u l=20u
+Xmem_d   vdd     vmem    vmem    vmem sg13_lv_pmos w=2u    l=0.5u  ng=1
+
+* drop detector
+* drop rises once the PMOS, at Vsg = vmem - vdd, outruns the sink. The
+* sink is a mirror unit of nbias, tens of nA, so vmem also follows a
+* supply that falls slower than about 0.1 V/us through the PMOS, and a
+* slow brown-out is left to the detector. The sink opens while drop is
+* high, to keep vmem's charge.
+Xdrp_p   drop    vdd     vmem    vmem sg13_lv_pmos w=1u    l=0.5u  ng=1
+Xdrp_c   drop    drop_n  drp_s   vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+Xdrp_s   drp_s   nbias   vss     vss  sg13_lv_nmos w=0.15u l=10u   ng=1
+Xdrn_p   drop_n  drop    vdd     vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+Xdrn_n   drop_n  drop    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+
+* drop reset once the supply is back
+* 40 um long, so at a supply under Vt it draws little from vmem
+Xdrp_r0  drop    vdd     drp_r1  vss  sg13_lv_nmos w=0.15u l=10u   ng=1
+Xdrp_r1  drp_r1  vdd     drp_r2  vss  sg13_lv_nmos w=0.15u l=10u   ng=1
+Xdrp_r2  drp_r2  vdd     drp_r3  vss  sg13_lv_nmos w=0.15u l=10u   ng=1
+Xdrp_r3  drp_r3  vdd     vss     vss  sg13_lv_nmos w=0.15u l=10u   ng=1
+
+* direct pull-down of por_n, gate driven from vmem
+Xdrp_o   por_n   drop    vss     vss  sg13_lv_nmos w=2u    l=0.13u ng=1
+
 * estimated wiring of the internal nodes, about 2 fF each
 * The block stays a schematic; only the core is drawn.
 xw_hold  hold    vss cparasitic c=2f
@@ -107,5 +146,8 @@ xw_dlyb  dly_b   vss cparasitic c=2f
 xw_bodb  bod_b   vss cparasitic c=2f
 xw_emp   empty   vss cparasitic c=2f
 xw_emps  empty_sn vss cparasitic c=2f
+xw_vmem  vmem    vss cparasitic c=2f
+xw_drop  drop    vss cparasitic c=2f
+xw_drpn  drop_n  vss cparasitic c=2f
 
 .ends por_out

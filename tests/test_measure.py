@@ -168,6 +168,42 @@ class Dip(unittest.TestCase):
         figures = measure.dip(self.case(second_release=4.2058e-3))
         self.assertLess(figures["recovery_assert_pct"], 0.1)
 
+    def test_deep_dip_counts_from_078(self):
+        # 1.2 V to 0.3 V in 1 us from 3 ms: below 0.78 V at 3.000467 ms,
+        # below the floor of 0.38 V only at 3.000911 ms
+        def supply(t):
+            return piecewise([(0, 0), (10e-6, 1.2), (3e-3, 1.2), (3.001e-3, 0.3),
+                              (3.005e-3, 0.3), (3.006e-3, 1.2), (1, 1.2)], t)
+
+        def bod(t):
+            return supply(t) if t < 8e-6 or 3.0058e-3 <= t < 3.0059e-3 else 0.0
+
+        def por(t):
+            return 0.0 if t < 1.208e-3 or 3.0012e-3 <= t < 4.2059e-3 else supply(t)
+
+        data = table(0.2e-6, 5e-3, vdd=supply, bod_n=bod, por_n=por)
+        data["v(level)"] = [0.3] * len(data["time"])
+        figures = measure.dip(data)
+        self.assertAlmostEqual(figures["assert_us"], 0.633, delta=0.1)
+
+    def test_width_from_supply_when_detector_stays_low(self):
+        # bod_n never rises in the dip; the supply is back above 0.78 V at
+        # 3.00516 ms and por_n releases 1.2 ms later
+        data = self.case(second_release=4.20516e-3)
+        data["v(bod_n)"] = [v if t < 8e-6 else 0.0 for t, v in zip(data["time"], data["v(vdd)"])]
+        figures = measure.dip(data)
+        self.assertAlmostEqual(figures["width_ms"], 1.2, delta=0.002)
+
+    def test_asserted_before_078_counts_zero(self):
+        # por_n low from 3.0002 ms, before the supply crosses 0.78 V at
+        # 3.00084 ms: asserted at the crossing, not before it
+        def por_early(t):
+            return 0.0 if t < 1.208e-3 or 3.0002e-3 <= t < 4.2058e-3 else 1.2
+        data = self.case(second_release=4.2058e-3)
+        data["v(por_n)"] = [por_early(t) for t in data["time"]]
+        figures = measure.dip(data)
+        self.assertEqual(figures["assert_us"], 0.0)
+
     def test_runt_pulse(self):
         figures = measure.dip(self.case(second_release=3.0068e-3))
         self.assertEqual(figures["runt_free"], 0)
