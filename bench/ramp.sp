@@ -22,8 +22,8 @@ run
 let half = v(vdd) / 2
 
 * supply at which bod_n is first high above 0.3 V
-* Below about 0.3 V the output chain is undefined. The supply rises
-* monotonically, so the lowest supply of a sample bears its order in time.
+* Below about 0.3 V the output chain is undefined. The supply never
+* falls, so the lowest supply at which a state is seen marks its start.
 let high = (v(bod_n) gt half) and (v(vdd) gt 0.3)
 let asserted_v = vecmin(high * v(vdd) + (1 - high) * 100)
 
