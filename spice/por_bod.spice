@@ -139,11 +139,13 @@ Xn2    out2  nb    vss   vss sg13_lv_nmos w=1u l=5u ng=1
 * stays low and bod_n would fall near 0.5 V. The 96 fF MIM lifts hz with
 * the ramp and Nh holds out2 low. On slow ramps and in DC hz stays at
 * vss, and Nh's leakage into out2 does not move the trip.
-* Nz sinks about a thirteenth of the second stage's current. nb settles
-* with pref, microseconds before cmp, so a full copy released hz early
-* and bod_n fell on ramps that stopped below the trip.
+* Nz sinks about a thirteenth of the second stage's current (0.3/20 um
+* as two 10 um devices). nb settles with pref, microseconds before cmp,
+* so a full copy released hz early and bod_n fell on ramps that stopped
+* below the trip.
 Xck    hz    vdd   cap_cmim w=8u l=8u
-Xnz    hz    nb    vss   vss sg13_lv_nmos w=0.3u l=20u ng=1
+Xnz0   hz    nb    nz1   vss sg13_lv_nmos w=0.3u l=10u ng=1
+Xnz1   nz1   nb    vss   vss sg13_lv_nmos w=0.3u l=10u ng=1
 Xnh    out2  hz    vss   vss sg13_lv_nmos w=4u l=0.5u ng=1
 
 * output: out2 is low below the trip, and bod_n high
