@@ -33,7 +33,7 @@ BLOCK_DECKS := $(wildcard bench/blocks/*.sp)
 install:
 	.ci/install
 
-powerup: install
+powerup: install layout
 	$(SIGNOFF) sim signoff/por.toml powerup --corner tt -j $(JOBS)
 
 test: install

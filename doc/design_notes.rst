@@ -600,3 +600,79 @@ measurement now looks for the release above 0.5 V only, as the others do.
 With it, the circuit before these changes gives 1.97 uA at tt and
 3.17 uA at fast_hot (``signoff sim signoff/por.toml iq``), where 2.09 and
 4.70 uA had been recorded.
+
+21. Deep and fast dips outran the detector
+------------------------------------------
+
+A 5 us dip to 0.3 V with 1 us edges asserted ``por_n`` only on the way
+back, 6.2 us after the dip started, at 0.648 V at tt (101.5 % of the
+supply from 0.5 V on the rising side), and the same held at slow_cold and
+slow_hot. Dips to 0.2 and 0.4 V behaved alike at tt and slow_cold, and a
+300 ns drop to 0 V with 100 ns edges left ``por_n`` at 46 % of the supply
+at 0.54 V on the way back at slow_cold. On a 1 us edge the supply falls
+from the trip to below 0.45 V in about 0.5 us, less than the detector's
+response of about 1 us, and below 0.45 V the detector's second stage and
+inverters have no gain left at ss and tt. The MIMs on ``hold``,
+``hold_n`` and ``wake`` act only after a fall to near 0 V, so the latch
+stayed cleared, the capacitor stayed charged and ``sch_n`` low, and the
+NOR kept ``por_n`` high until the detector tripped on the rising edge.
+The own row ``collapse_asserted`` (section 20) was the same hole seen
+from the bottom.
+
+``por_out`` now holds a fast-drop term. A MIM (``vmem``) keeps the old
+supply and powers a detector whose PMOS has its gate on the supply. Once
+that PMOS outruns a sink from ``nbias``, ``drop`` rises to ``vmem``,
+sets the latch, blocks its clear and pulls ``por_n`` down through its own
+NMOS, whatever the supply has fallen to. The attempts were run on a copy
+of the ``dip`` run's deck that writes the inner nodes, and on a short
+deck of the term alone at the seven corners of ``make characterise``
+(schematic, not kept).
+
+=======  ================================================================  ==============================================
+Attempt  Change                                                            Result
+=======  ================================================================  ==============================================
+1        294 fF MIM charged by four 0.15/10 um PMOS in series with their   5 us dip to 0.45 V, 1 us edges: asserted
+         gates on ``drop``; ``drop`` from a 1/0.5 um PMOS against a         2.02 us after the floor at tt (detector),
+         0.15/10 um NMOS, both gates on the supply                          3.62 us at slow_cold; ``vmem`` fell from 1.2 to
+                                                                           0.80 V with the supply, ``drop`` reached 0.14 V
+2        a diode-connected PMOS charges ``vmem``; the pull-down of          10 us fall to 0 V: ``drop`` rose only at 0.23
+         ``drop`` two 0.15/10 um NMOS on the supply, PMOS 0.15/10,          to 0.39 V; the crossing current drained
+         1/1 and 4/0.5 um                                                   ``vmem`` from 1.17 to 0.56 V at tt
+3        the pull-down a 0.15/10 um mirror unit of ``nbias``, opened       10 us fall to 0 V: ``drop`` rises at 0.40 to
+         while ``drop`` is high; a 40 um long NMOS on the supply resets    0.54 V with ``vmem`` at 0.64 to 0.90 V; every
+         ``drop``; 600 fF                                                  dip row met at tt, slow_cold and fast_hot
+=======  ================================================================  ==============================================
+
+The first charger returned ``vmem``'s charge to the falling supply within
+about 0.5 us, since its gates were at 0 V until ``drop`` rose. A diode
+never returns it, but a pull-down of ``drop`` driven by the supply
+conducts most just as the PMOS turns on, and drained ``vmem`` to the
+PMOS's threshold above the supply before ``drop`` could rise. A sink of
+tens of nA bounds that current. It also sets how fast the supply must
+fall: ``vmem`` follows a supply that falls slower than about 0.1 V/us
+through the PMOS itself, so a slow brown-out is left to the detector.
+
+With attempt 3, ``signoff sim signoff/por.toml dip --samples 0`` at tt,
+slow_cold and fast_hot (schematic blocks, extracted core) gave every
+``dip_no_runt_depths``, ``dip_assert_depths`` and ``collapse_asserted``
+case met. The assertion was 0.015 to 0.12 us at tt for dips to 0.5 V and
+below, and 0.93 us for 0.70 V with 1 us edges, where the detector acts
+first. ``collapse_asserted`` fell from 35.0 % to 0.62 % at slow_cold.
+The assertion is now counted from the supply crossing 0.78 V, as the
+locked row reads, and not from 80 mV above the dip's floor, which for a
+deep dip started the count late. A reset already asserted at that
+crossing counts as 0, which the term gives at fast_hot on 1 us edges.
+
+The term does not answer a fast droop that stays above the trip. Droops
+to 1.0 and 0.95 V for 5 us with 1 us and 100 ns edges gave no reset at
+tt, slow_cold and fast_hot, except at fast_hot with 100 ns edges to
+0.95 V, where the detector asserted after 5.2 us. Droops to 0.90 V, above
+the falling trip at tt (0.887 V) and fast_hot (0.831 V), were asserted by
+the detector after 3.0 to 3.5 us at tt and 2.5 to 3.1 us at fast_hot,
+since its mirror holds the old current for a while. ``drop`` rose only at
+fast_hot with 100 ns edges to 0.90 V, and did not pull ``por_n`` down
+against the buffer at that supply (copies of the ``dip`` deck, schematic
+blocks, extracted core). The ripple bench, with its centre moved to 45
+and 60 mV above each corner's falling trip (``signoff sim
+signoff/por.toml ripple --at centre=...``), left ``por_n`` at 99.3 % of
+the supply or above at the five corners.
