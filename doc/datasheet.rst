@@ -16,7 +16,7 @@ fall of the supply below the falling trip asserts ``por_n`` again, and the
 full delay restarts when the supply recovers.
 
 The delay uses the long-reset-time technique. A self-biased generator of
-about 0.67 uA is divided a hundredfold by two 10:1 mirrors, and the 6 nA
+about 0.60 uA is divided a hundredfold by two 10:1 mirrors, and the 6 nA
 output charges 10 pF of MIM capacitance, which a CMOS Schmitt trigger
 senses. The brown-out detector is an NMOS pair at a current-density ratio of
 8 on an rhigh divider tap, so the trip follows one NMOS threshold and ratios
@@ -80,7 +80,7 @@ loads (``por_wires`` and the 2 fF loads inside ``por_out`` and ``por_bod``).
 =============  ==============================================================
 Block          Function
 =============  ==============================================================
-``por_bias``   PMOS with its gate at vss over two NMOS diodes, about 0.67 uA
+``por_bias``   PMOS with its gate at vss over two NMOS diodes, about 0.60 uA
 ``por_core``   10:1 NMOS and PMOS mirrors, four 2.5 pF MIM units, stacked
                discharge switch, six-transistor Schmitt trigger
 ``por_bod``    brown-out detector, hysteresis by a shorted divider unit

@@ -546,11 +546,15 @@ none     the circuit as it was                                             101 %
 1        timer MIM returned to vdd, 24 fF MIM from ``hold`` to vdd        no change
 2        ``hold`` added to the reset NOR                                   52 %
 3        96 fF on ``hold``, its NOR input NMOS 2 um wide                   48.8 %
-4        48 fF MIM from ``hold_n`` to vss, its NMOS from ``hold`` 1 um     44.2 %
+4        24 fF MIM from ``hold_n`` to vss, its NMOS from ``hold`` 1 um     44.2 %
 5        ``wake`` in place of ``hold`` at the reset NOR                    44.0 %
 6        ``wake`` also pulls ``por_n`` down through a 4 um NMOS            38.4, 35.1 %
-7        that NMOS 10 um, the MIM on ``wake`` 144 fF                       34.0, 36.6 %
+7        that NMOS 10 um, the MIM on ``wake`` 216 fF                       34.0, 36.6 %
 =======  ================================================================  ===============
+
+The sizes in the table are the netlist's (4 x 4 um on ``hold_n`` and
+12 x 12 um on ``wake``). An earlier version of this note gave 48 and
+144 fF, which did not match the netlist.
 
 The first attempt brought the latch back set, but ``dis``, which drives
 the switch gates and about 100 fF in all, cannot follow the latch at

@@ -12,7 +12,7 @@ A later dip below the falling trip asserts `por_n` again and restarts the full
 delay.
 
 The delay uses the long-reset-time technique. A self-biased generator of
-about 0.67 uA is divided a hundredfold by two 10:1 mirrors, and the 6 nA
+about 0.60 uA is divided a hundredfold by two 10:1 mirrors, and the 6 nA
 output charges 10 pF of MIM capacitance. A CMOS Schmitt trigger senses the
 capacitor. A stacked switch holds the capacitor empty while a hold latch,
 set by the brown-out detector, is set. The latch clears only once the
@@ -37,7 +37,7 @@ The core is drawn by `layout/por_core.py`; the other blocks stay schematics.
 
 | Block | File | Function |
 |---|---|---|
-| `por_bias` | `spice/por_bias.spice` | PMOS with its gate at vss over two NMOS diodes, about 0.67 uA |
+| `por_bias` | `spice/por_bias.spice` | PMOS with its gate at vss over two NMOS diodes, about 0.60 uA |
 | `por_core` | `spice/por_core.spice` | 10:1 NMOS and PMOS mirrors, four 2.5 pF MIM units, stacked switch, Schmitt trigger; drawn |
 | `por_bod` | `spice/por_bod.spice` | NMOS pair at a current-density ratio of 8 on an rhigh divider tap, rppd R1 and R2, PMOS mirror, second stage, start-up hold, hysteresis by a shorted divider unit |
 | `por_out` | `spice/por_out.spice` | hold latch, clear timer, switch drive `dis` and its supply-following copy `wake`, `por_n = NOR(wake, dis, sch_n)` and buffer |
