@@ -139,13 +139,14 @@ Xn2    out2  nb    vss   vss sg13_lv_nmos w=1u l=5u ng=1
 * stays low and bod_n would fall near 0.5 V. The 96 fF MIM lifts hz with
 * the ramp and Nh holds out2 low. On slow ramps and in DC hz stays at
 * vss, and Nh's leakage into out2 does not move the trip.
-* Nz sinks about a thirteenth of the second stage's current (0.3/20 um
-* as two 10 um devices). nb settles with pref, microseconds before cmp,
+* Nz sinks about a tenth of the second stage's current (0.4/20 um as
+* two 10 um devices). nb settles with pref, microseconds before cmp,
 * so a full copy released hz early and bod_n fell on ramps that stopped
-* below the trip.
+* below the trip. At 0.3/20 um hz was still high near 0.3 V on a 1 ms
+* ramp at slow_hot, and bod_n fell there as it let go.
 Xck    hz    vdd   cap_cmim w=8u l=8u
-Xnz0   hz    nb    nz1   vss sg13_lv_nmos w=0.3u l=10u ng=1
-Xnz1   nz1   nb    vss   vss sg13_lv_nmos w=0.3u l=10u ng=1
+Xnz0   hz    nb    nz1   vss sg13_lv_nmos w=0.4u l=10u ng=1
+Xnz1   nz1   nb    vss   vss sg13_lv_nmos w=0.4u l=10u ng=1
 Xnh    out2  hz    vss   vss sg13_lv_nmos w=4u l=0.5u ng=1
 
 * output: out2 is low below the trip, and bod_n high
