@@ -680,3 +680,53 @@ blocks, extracted core). The ripple bench, with its centre moved to 45
 and 60 mV above each corner's falling trip (``signoff sim
 signoff/por.toml ripple --at centre=...``), left ``por_n`` at 99.3 % of
 the supply or above at the five corners.
+
+22. Start-up hold released before the comparator settled
+--------------------------------------------------------
+
+The start-up hold of ``por_bod`` lifts ``hz`` with a 96 fF MIM from the
+supply, and ``Nh`` holds ``out2`` low, so ``bod_n`` stays high on a ramp
+faster than the mirror. ``Nz`` discharged ``hz`` with a full copy of the
+second stage's current, with its gate on ``nb``. ``nb`` settles with
+``pref``, several microseconds before ``cmp`` overtakes ``pref`` (0.19 V
+against 0.46 V at fast_hot), so ``hz`` was released while the comparator
+still read above the trip. On a 50 us ramp at tt ``bod_n`` fell at
+0.611 V, rose again and fell at the release threshold. On 20 to 50 us
+ramps it fell at 0.571 to 0.821 V at the five corners, and on ramps that
+stop at 0.75 or 0.80 V it was low for 4.5 to 8.7 us, longer than the
+clear timer, so the latch cleared and the delay started with the supply
+below the trip.
+
+The new bench ``ramp`` holds ``por_bod`` alone, with 5 fF on ``bod_n``,
+on ramps from 0 V to the corner's supply or to a lower top held for
+50 us. The own rows ``ramp_first_fall`` (supply at the first fall of
+``bod_n`` after it has been high above 0.3 V, at least 0.78 V, ramps of
+10 us to 1 ms) and ``ramp_below_trip`` (time low on 12 to 30 us ramps
+that stop at 0.75 and 0.80 V, none) judge it at the five corners. On the
+old block the deck reads 0.611 V at tt on the 50 us ramp, the figure
+found by hand. The attempts (``signoff sim signoff/por.toml ramp
+--samples 0``, schematic) were:
+
+=======  =============================================  =================================================
+Attempt  ``Nz``                                         Result at the five corners
+=======  =============================================  =================================================
+none     1/5 um, the full copy                          first fall 0.339 to 0.80 V; low 3.3 to 8.7 us
+1        0.5/10 um, about a quarter                     fast_hot first fall 0.440 V; low up to 9.5 us
+2        0.3/20 um, one device beyond the model's       both rows met, lowest first fall 0.862 V
+         10 um range
+3        0.3/20 um as two 10 um devices                 slow_hot, 1 ms ramp: first fall 0.313 V
+4        0.4/20 um as two 10 um devices                 both rows met, lowest first fall 0.862 V
+                                                        (fast_cold, 1 ms)
+=======  =============================================  =================================================
+
+Attempt 2 used one device 20 um long, outside the range for which the
+model is specified, and split into two 10 um devices it behaved as a
+weaker sink. On the 1 ms ramp at slow_hot ``hz`` then stayed high until
+the supply reached 0.31 V, and as it let go the second stage, with too
+little supply to decide, released ``bod_n`` for about 200 us. The
+figure is sensitive to the sink near that size, so attempt 4 keeps a
+margin on the strong side, where the fast corners still pass. A single
+0.3/10 um device, stronger again, failed at fast_hot and fast_cold (low
+for up to 8.9 us, first fall 0.672 V). The detector's trips and
+hysteresis do not depend on ``Nz``, since ``hz`` stays at vss on slow
+ramps.
