@@ -1,6 +1,6 @@
-iq: supply current after release
+iq: supply current in the delay and after release
 * ==============================================================================
-* iq.sp  Supply current after release
+* iq.sp  Supply current in the delay and after release
 * ==============================================================================
 
 .include spice/por.spice
@@ -23,7 +23,7 @@ xwire por_n 0 cparasitic c=100f
 set wr_singlescale
 set wr_vecnames
 run
-wrdata iq.txt v(vdd) v(por_n) i(vmeter)
+wrdata iq.txt v(vdd) v(por_n) v(xdut.dis) i(vmeter)
 .endc
 
 .end

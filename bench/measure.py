@@ -9,6 +9,7 @@ ripple, iq or startup.  A relative FILE is taken in $SIGNOFF_DIR when that is se
 Exits non-zero on a missing, garbled or incomplete waveform.
 """
 
+import bisect
 import os
 import re
 import sys
@@ -19,6 +20,9 @@ HALF = 0.5
 # the specification's window for a full reset, in seconds
 WIDTH_MIN = 0.3e-3
 WIDTH_MAX = 5e-3
+
+# averaging window of the supply current during the delay, in seconds
+DELAY_WINDOW = 10e-6
 
 
 class MeasureError(Exception):
@@ -249,13 +253,48 @@ def ripple(data):
     return {"por_n_min_pct": 100.0 * min(p / v for p, v in zip(por, supply))}
 
 
+def peak_average(time, signal, start, stop, span):
+    """Highest average over any span-long window inside [start, stop].
+
+    Every window that starts or ends at a sample is tried. Between two of
+    them the average is quadratic in the start, so a peak there can read a
+    little low."""
+    if stop - start < span or time[0] > start or time[-1] < stop:
+        raise MeasureError(f"no {span:g} s window between {start:g} and {stop:g} s in the waveform")
+
+    # running trapezoid integral, and its value at any moment
+    area = [0.0]
+    for index in range(1, len(time)):
+        area.append(area[-1] + 0.5 * (signal[index - 1] + signal[index]) * (time[index] - time[index - 1]))
+
+    def integral(moment):
+        index = max(1, bisect.bisect_left(time, moment))
+        step = moment - time[index - 1]
+        span_here = time[index] - time[index - 1]
+        slope = 0.0 if span_here == 0 else (signal[index] - signal[index - 1]) / span_here
+        return area[index - 1] + step * (signal[index - 1] + 0.5 * slope * step)
+
+    lefts = [start, stop - span] + [moment - shift for moment in time for shift in (0.0, span)
+                                    if start <= moment - shift <= stop - span]
+    return max(integral(left + span) - integral(left) for left in lefts) / span
+
+
 def iq(data):
     time = data["time"]
     level, por = halves(data, "v(por_n)")
+    _, dis = halves(data, "v(dis)")
+    current = data["i(vmeter)"]
+
     # por_n can follow the supply up below 0.5 V, which is no release
     release = first(crossings(time, por, level, "rise", supply_up(data)), "release of por_n")
     start, stop = release + 100e-6, release + 500e-6
-    return {"supply_ua": 1e6 * average(time, data["i(vmeter)"], start, stop)}
+
+    # the delay, from the last opening of the switch before the release
+    opened = [moment for moment in crossings(time, dis, level, "fall", supply_up(data)) if moment < release]
+    if not opened:
+        raise MeasureError("no fall of dis before the release of por_n")
+    delay_peak = peak_average(time, current, opened[-1], release, DELAY_WINDOW)
+    return {"supply_ua": 1e6 * average(time, current, start, stop), "delay_peak_ua": 1e6 * delay_peak}
 
 
 def startup(data):
@@ -275,7 +314,7 @@ BENCHES = {
     "dip": (dip, ["v(vdd)", "v(bod_n)", "v(por_n)", "v(level)"]),
     "middip": (middip, ["v(vdd)", "v(bod_n)", "v(por_n)", "v(ref_n)", "v(level)"]),
     "ripple": (ripple, ["v(vdd)", "v(por_n)", "v(ripple)"]),
-    "iq": (iq, ["v(vdd)", "v(por_n)", "i(vmeter)"]),
+    "iq": (iq, ["v(vdd)", "v(por_n)", "v(dis)", "i(vmeter)"]),
     "startup": (startup, ["v(ramp)", "i(vmeter)"]),
 }
 

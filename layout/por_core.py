@@ -39,6 +39,9 @@ UNIT_L = 10.0        # mirror gate length
 PITCH = 0.9          # mirror unit pitch
 DUMMY_GAP = 1.0      # dummy to first unit, room for the gate contacts
 REACH = 0.55         # gate extension to its contact row
+NARROW_W = 0.15      # trigger NMOS width
+NARROW_END = 0.45    # widened contact end to gate, poly to active space
+TRIGGER_L = 10.0     # trigger NMOS gate length
 MIM_SIZE = 40.8
 MIM_PITCH = 42.0     # bottom plates abut, MIM space 1.2
 
@@ -115,6 +118,25 @@ def pad(centre, y, width):
     count = max(1, int((width - 0.14 + 0.18 + 1e-6) // 0.34))
     bottom = snap(y + (width - count * 0.16 - (count - 1) * 0.18) / 2) - 0.05
     box("metal1", centre - 0.13, bottom, centre + 0.13, y + width - (bottom - y))
+
+
+def narrow(x, y, lengths):
+    """Minimum-width strip of series gates, contacted only at its two ends.
+
+    The ends are widened to hold a contact. Returns the end centres and the
+    gate spans."""
+    spans, left = [], x + NARROW_END
+    for length in lengths:
+        spans.append((left, left + length))
+        left += length + SHARED
+    right = left - SHARED + NARROW_END
+    box("activ", x, y, right, y + NARROW_W)
+    ends = [x + 0.15, right - 0.15]
+    for centre in ends:
+        box("activ", centre - 0.15, y - 0.075, centre + 0.15, y + 0.225)
+        contacts(centre - 0.08, y - 0.005, centre + 0.08, y + 0.155)
+        box("metal1", centre - 0.13, y - 0.125, centre + 0.13, y + 0.275)
+    return ends, spans
 
 
 def gate(x1, x2, y1, y2, contact_low):
@@ -210,34 +232,46 @@ box("metal2", TRUNK - 0.2, pbias_y - 0.2, TRUNK + 0.2, link_y + 0.2)
 box("metal2", RIGHT - 0.28, link_y - 0.2, TRUNK + 0.2, link_y + 0.2)
 cuts("via1", RIGHT - 0.245, link_y - 0.095, RIGHT - 0.055, link_y + 0.095, 0.19, 0.22)
 
-# columns of the switch, the trigger's inner pair and its feedback pair
+# columns of the switch, the trigger's PMOS pair and its feedback PMOS
 switch_x = RIGHT - (2 * END + 4.0 + SHARED)
 pair_x = switch_x - 2.5 - (2 * END + 8.0 + SHARED)
-feedback_x = pair_x - 2.5 - (2 * END + 4.0)
+feedback_x = pair_x - 2.5 - (2 * END + 1.3)
 
 # PMOS band above the PMOS mirror, in its well
 band_p = pmos_top + 0.8
 top_p = band_p + 1.0 + REACH
 hold_d, hold_g = strip(switch_x, band_p, 0.3, [1.0], [0, 1])
 pup_d, pup_g = strip(pair_x, band_p, 1.0, [4.0, 4.0], [0, 1, 2])
-pfb_d, pfb_g = strip(feedback_x, band_p, 1.0, [4.0], [0, 1])
+pfb_d, pfb_g = strip(feedback_x, band_p, 1.0, [1.3], [0, 1])
 for x1, x2 in hold_g + pup_g + pfb_g:
     gate(x1, x2, band_p - 0.18, top_p, False)
 box("metal1", pup_g[0][0] + 0.07, top_p - 0.30, pup_g[1][1] - 0.07, top_p - 0.04)
 box("psd", feedback_x - 0.3, band_p - 0.3, RIGHT + 0.3, band_p + 1.3)
 box("nwell", pmos_x - 0.31, pmos_rows[0] - 1.54, RIGHT + 0.31, band_p + 2.0)
 
-# NMOS band above the well, gate contacts facing the PMOS band
+# NMOS band above the well: the switch, and left of it the trigger's rows,
+# the feedback row lowest, the upper and lower rows sharing their gates
 band_n = band_p + 3.8
 switch_d, switch_g = strip(switch_x, band_n, 2.0, [2.0, 2.0], [0, 1, 2])
-nup_d, nup_g = strip(pair_x, band_n, 1.0, [4.0, 4.0], [0, 1, 2])
-nfb_d, nfb_g = strip(feedback_x, band_n, 2.0, [4.0], [0, 1])
-for x1, x2 in switch_g + nup_g + nfb_g:
-    gate(x1, x2, band_n - REACH, band_n + (1.0 if (x1, x2) in nup_g else 2.0) + 0.18, True)
-for spans in (switch_g, nup_g):
-    box("metal1", spans[0][0] + 0.07, band_n - 0.51, spans[1][1] - 0.07, band_n - 0.25)
-rail_n = band_n + 2.8
-tap_rail(feedback_x - 3.0, RIGHT, rail_n, False)
+for x1, x2 in switch_g:
+    gate(x1, x2, band_n - REACH, band_n + 2.18, True)
+box("metal1", switch_g[0][0] + 0.07, band_n - 0.51, switch_g[1][1] - 0.07, band_n - 0.25)
+
+row_right = switch_x - 2.5
+nfb_x = row_right - (2 * NARROW_END + 3 * TRIGGER_L + 2 * SHARED)
+pair_n_x = row_right - (2 * NARROW_END + 2 * TRIGGER_L + SHARED)
+row_up, row_low = band_n + 0.9, band_n + 1.8
+nfb_e, nfb_g = narrow(nfb_x, band_n, [TRIGGER_L] * 3)
+nup_e, nup_g = narrow(pair_n_x, row_up, [TRIGGER_L] * 2)
+nlow_e, _ = narrow(pair_n_x, row_low, [TRIGGER_L] * 2)
+for x1, x2 in nfb_g:
+    gate(x1, x2, band_n - REACH, band_n + NARROW_W + 0.18, True)
+for x1, x2 in nup_g:
+    gate(x1, x2, row_up - 0.18, row_low + NARROW_W + REACH, False)
+box("metal1", nfb_g[0][0] + 0.07, band_n - 0.51, nfb_g[-1][1] - 0.07, band_n - 0.25)
+box("metal1", nup_g[0][0] + 0.07, row_low + 0.40, nup_g[-1][1] - 0.07, row_low + 0.66)
+rail_n = row_low + 1.2
+tap_rail(nfb_x - 0.5, RIGHT, rail_n, False)
 
 # ------------------------------------------------------------------------------
 # Trigger and switch wiring
@@ -249,37 +283,37 @@ channel = band_p + 2.4
 box("metal1", hold_d[0] - 0.13, pmos_top - 0.38, hold_d[0] + 0.13, band_p + 0.28)
 box("metal1", pup_d[2] - 0.13, pmos_top - 0.38, pup_d[2] + 0.13, band_p + 0.97)
 box("metal1", switch_d[0] - 0.13, band_n + 1.98, switch_d[0] + 0.13, rail_n + 0.38)
-box("metal1", nup_d[2] - 0.13, band_n + 0.97, nup_d[2] + 0.13, rail_n + 0.38)
+box("metal1", nlow_e[0] - 0.13, row_low, nlow_e[0] + 0.13, rail_n + 0.38)
 box("metal1", feedback_x - 1.0, band_p + 0.35, pfb_d[0] + 0.13, band_p + 0.65)
-via(feedback_x - 0.8, band_p + 0.5, 1, 2, 0.4)
-box("metal2", feedback_x - 1.0, band_p + 0.5, feedback_x - 0.6, rail_n + 0.25)
-via(feedback_x - 0.8, rail_n + 0.25, 1, 2, 0.4)
-box("metal1", feedback_x - 1.8, band_n + 0.85, nfb_d[0] + 0.13, band_n + 1.15)
-via(feedback_x - 1.6, band_n + 1.0, 1, 2, 0.4)
-box("metal2", feedback_x - 1.8, pmos_top - 0.25, feedback_x - 1.4, band_n + 1.0)
-via(feedback_x - 1.6, pmos_top - 0.25, 1, 2, 0.4)
+via(feedback_x - 0.8, band_p + 0.5, 1, 3, 0.4)
+box("metal3", feedback_x - 1.0, band_p + 0.5, feedback_x - 0.6, rail_n + 0.25)
+via(feedback_x - 0.8, rail_n + 0.25, 1, 3, 0.4)
+via(nfb_e[0], pmos_top - 0.25, 1, 2, 0.4)
+box("metal2", nfb_e[0] - 0.15, pmos_top - 0.25, nfb_e[0] + 0.15, band_n + 0.23)
+cuts("via1", nfb_e[0] - 0.095, band_n - 0.02, nfb_e[0] + 0.095, band_n + 0.17, 0.19, 0.22)
 
 # inner nodes of the stacks: phigh and nlow
 for x in (pfb_d[1], pup_d[1]):
     cuts("via1", x - 0.095, band_p + 0.08, x + 0.095, band_p + 0.27, 0.19, 0.22)
 box("metal2", pfb_d[1] - 0.15, band_p + 0.03, pup_d[1] + 0.15, band_p + 0.32)
-for x in (nfb_d[1], nup_d[1]):
-    cuts("via1", x - 0.095, band_n + 0.73, x + 0.095, band_n + 0.92, 0.19, 0.22)
-box("metal2", nfb_d[1] - 0.15, band_n + 0.68, nup_d[1] + 0.15, band_n + 0.97)
+box("metal1", nfb_e[1] - 0.13, band_n, nfb_e[1] + 0.13, row_low + 0.15)
 
 # gates across the channel: dis, vcap and sch_n
 dis_x = (hold_g[0][0] + hold_g[0][1]) / 2
 vcap_x = (pup_g[0][0] + pup_g[0][1]) / 2
 sch_x = (pfb_g[0][0] + pfb_g[0][1]) / 2
-for x in (dis_x, vcap_x, sch_x):
+for x in (dis_x, sch_x):
     box("metal1", x - 0.15, top_p - 0.30, x + 0.15, band_n - 0.25)
+box("metal1", vcap_x - 0.15, top_p - 0.30, vcap_x + 0.15, channel)
 
-# sch_n: drains of the inner pair to the feedback gates
-for y in (band_p + 0.73, band_n + 0.08):
-    cuts("via1", pup_d[0] - 0.095, y, pup_d[0] + 0.095, y + 0.19, 0.19, 0.22)
-box("metal2", pup_d[0] - 0.15, band_p + 0.68, pup_d[0] + 0.15, band_n + 0.32)
+# sch_n: drains of the inner pairs to the feedback gates
+cuts("via1", pup_d[0] - 0.095, band_p + 0.73, pup_d[0] + 0.095, band_p + 0.92, 0.19, 0.22)
+box("metal2", pup_d[0] - 0.15, band_p + 0.68, pup_d[0] + 0.15, channel + 0.15)
 box("metal2", sch_x - 0.2, channel - 0.15, pup_d[0] + 0.15, channel + 0.15)
 via(sch_x, channel, 1, 2, 0.3)
+for y in (band_n - 0.38, row_up + 0.075):
+    cuts("via1", nup_e[0] - 0.095, y - 0.095, nup_e[0] + 0.095, y + 0.095, 0.19, 0.22)
+box("metal2", nup_e[0] - 0.15, band_n - 0.53, nup_e[0] + 0.15, row_up + 0.225)
 
 # mid: switch centre to the hold PMOS
 box("metal1", hold_d[1] - 0.13, band_p + 0.02, hold_d[1] + 0.13, band_p + 0.6)
@@ -297,6 +331,9 @@ via(TRUNK, band_n + 1.0, 1, 2, 0.4)
 via(vcap_x, channel, 1, 3, 0.4)
 box("metal3", vcap_x - 0.2, channel - 0.2, TRUNK + 0.2, channel + 0.2)
 via(TRUNK, channel, 2, 3, 0.4)
+vcap_n = row_low + 0.53
+cuts("via1", nup_g[-1][1] - 0.345, vcap_n - 0.095, nup_g[-1][1] - 0.155, vcap_n + 0.095, 0.19, 0.22)
+box("metal2", nup_g[-1][1] - 0.4, vcap_n - 0.15, TRUNK + 0.2, vcap_n + 0.15)
 
 # ------------------------------------------------------------------------------
 # Delay capacitor, four MIM units in one block above the devices

@@ -141,7 +141,9 @@ Xc2 vcap vss cap_cmim w=40.8u l=40.8u
 Xc3 vcap vss cap_cmim w=40.8u l=40.8u
 
 * stacked switch
-* Two in series so that the upper device sees a negative Vgs while off.
+* Two in series, with the middle node held at vdd while off. The upper
+* device's source is then vcap, so its Vgs is minus vcap: 0 V at the
+* start of the delay and minus VSPH at the trip.
 * 2/2 um each discharges 11 pF to 5 % of VSPH in about 1 us at 0.70 V
 * of gate drive. L stays short, since the kit leaks more at long L.
 Xsw_upper vcap dis mid vss sg13_lv_nmos w=2u l=2u ng=1
@@ -155,19 +157,30 @@ Xsw_hold  mid  dis vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1
 * ------------------------------------------------------------------
 * Schmitt trigger, inverting
 * ------------------------------------------------------------------
-* Every device is 4 um long to cut the crossing current while vcap
-* rises slowly through the thresholds, to about 12 uA peak at tt.
+* vcap rises at about 0.5 mV/us and stays near VSPH for most of a
+* millisecond, with the NMOS side conducting from vdd through the
+* feedback device. That side is therefore built of 0.15/10 um devices
+* in series, for a crossing current of about 0.4 uA at tt (12 uA with
+* 1/4 um devices). No bias is mirrored in, so there is no state in
+* which the trigger has no current.
 
 * pull-down stack
-* Feedback NMOS twice the lower device puts VSPH at 0.62 to 0.64 vdd
-Xst_nlow  nlow  vcap  vss  vss sg13_lv_nmos w=1u l=4u ng=1
-Xst_nup   sch_n vcap  nlow vss sg13_lv_nmos w=1u l=4u ng=1
-Xst_nfb   vdd   sch_n nlow vss sg13_lv_nmos w=2u l=4u ng=1
+* nfb at 2/3 the strength of the lower device puts VSPH at 0.63 vdd
+Xst_nlow_0 nlow   vcap  nlow_1 vss sg13_lv_nmos w=0.15u l=10u ng=1
+Xst_nlow_1 nlow_1 vcap  vss    vss sg13_lv_nmos w=0.15u l=10u ng=1
+Xst_nup_0  sch_n  vcap  nup_1  vss sg13_lv_nmos w=0.15u l=10u ng=1
+Xst_nup_1  nup_1  vcap  nlow   vss sg13_lv_nmos w=0.15u l=10u ng=1
+Xst_nfb_0  vdd    sch_n nfb_1  vss sg13_lv_nmos w=0.15u l=10u ng=1
+Xst_nfb_1  nfb_1  sch_n nfb_2  vss sg13_lv_nmos w=0.15u l=10u ng=1
+Xst_nfb_2  nfb_2  sch_n nlow   vss sg13_lv_nmos w=0.15u l=10u ng=1
 
 * pull-up stack
-* Equal feedback PMOS puts VSPL at 0.30 vdd
-Xst_pup   phigh vcap  vdd   vdd sg13_lv_pmos w=1u l=4u ng=1
-Xst_plow  sch_n vcap  phigh vdd sg13_lv_pmos w=1u l=4u ng=1
-Xst_pfb   vss   sch_n phigh vdd sg13_lv_pmos w=1u l=4u ng=1
+* 1/4 um, so that sch_n follows the supply up from 0.5 V while vcap
+* is low. A pair of 0.15/20 um devices lags the 10 us ramp, with sch_n
+* at 0.37 vdd when the supply passes 0.5 V.
+* Feedback PMOS of 1/1.3 um puts VSPL at 0.30 vdd
+Xst_pup    phigh  vcap  vdd    vdd sg13_lv_pmos w=1u    l=4u  ng=1
+Xst_plow   sch_n  vcap  phigh  vdd sg13_lv_pmos w=1u    l=4u  ng=1
+Xst_pfb    vss    sch_n phigh  vdd sg13_lv_pmos w=1u    l=1.3u ng=1
 
 .ends por_core

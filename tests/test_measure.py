@@ -236,27 +236,80 @@ class Ripple(unittest.TestCase):
             measure.ripple(short)
 
 
+def iq_case(current, release=1.2e-3, opened=20e-6):
+    """Supply ramp, switch released at opened, por_n released at release."""
+    def dis(t):
+        return ramp_supply(t) if t < opened else 0.0
+
+    def por(t):
+        return ramp_supply(t) if t >= release else 0.0
+
+    data = table(1e-6, 1.8e-3, vdd=ramp_supply, dis=dis, por_n=por)
+    data["i(vmeter)"] = [current(t) for t in data["time"]]
+    return data
+
+
+def pulses(base, *extra):
+    """base plus (start, length, height) pulses, in A and s."""
+    def current(t):
+        return base + sum(height for start, length, height in extra if start <= t < start + length)
+    return current
+
+
 class SupplyCurrent(unittest.TestCase):
     def test_average_after_release(self):
         # 1 uA, with 3 uA over a fifth of the window: 1.4 uA
-        def current(t):
-            return 3e-6 if 1.4e-3 <= t < 1.48e-3 else 1e-6
-
-        data = powerup_case(release=1.2e-3)
-        data["i(vmeter)"] = [current(t) for t in data["time"]]
-        self.assertAlmostEqual(measure.iq(data)["supply_ua"], 1.4, delta=0.01)
+        figures = measure.iq(iq_case(pulses(1e-6, (1.4005e-3, 80e-6, 2e-6))))
+        self.assertAlmostEqual(figures["supply_ua"], 1.4, delta=0.01)
 
     def test_rise_below_half_a_volt_is_no_release(self):
         # por_n follows the supply up to 0.3 V on the ramp; the window must
         # still start 100 us after the release at 1.2 ms
-        def current(t):
-            return 3e-6 if 1.4e-3 <= t < 1.48e-3 else 1e-6
-
-        data = powerup_case(release=1.2e-3)
+        data = iq_case(pulses(1e-6, (1.4005e-3, 80e-6, 2e-6)))
         data["v(por_n)"] = [supply if 0.15 < supply < 0.3 and t < 10e-6 else por
                             for t, supply, por in zip(data["time"], data["v(vdd)"], data["v(por_n)"])]
-        data["i(vmeter)"] = [current(t) for t in data["time"]]
         self.assertAlmostEqual(measure.iq(data)["supply_ua"], 1.4, delta=0.01)
+
+
+class DelayCurrent(unittest.TestCase):
+    # 2 uA, with 50 uA before the switch opens at 20 us and just after the
+    # release at 1.2 ms, both outside the delay
+    OUTSIDE = ((12.5e-6, 6e-6, 48e-6), (1.2035e-3, 10e-6, 48e-6))
+
+    def peak(self, *extra, **case):
+        return measure.iq(iq_case(pulses(2e-6, *self.OUTSIDE, *extra), **case))["delay_peak_ua"]
+
+    def test_known_pulse(self):
+        # 10 uA more for 5 us: 7 uA over the worst 10 us
+        self.assertAlmostEqual(self.peak((0.6005e-3, 5e-6, 10e-6)), 7.0, delta=0.02)
+
+    def test_long_pulse_is_its_height(self):
+        # 3 uA more for 40 us: 5 uA
+        self.assertAlmostEqual(self.peak((0.6005e-3, 40e-6, 3e-6)), 5.0, delta=0.02)
+
+    def test_flat(self):
+        self.assertAlmostEqual(self.peak(), 2.0, delta=0.01)
+
+    def test_worst_in_both_orders(self):
+        # 7 uA from the short pulse against 6 uA from the long one
+        short, long = (5e-6, 10e-6), (10e-6, 4e-6)
+        early = self.peak((0.4005e-3, *short), (0.9005e-3, *long))
+        late = self.peak((0.4005e-3, *long), (0.9005e-3, *short))
+        self.assertAlmostEqual(early, 7.0, delta=0.02)
+        self.assertAlmostEqual(late, 7.0, delta=0.02)
+
+    def test_pulse_at_the_ends(self):
+        # inside the delay just after the switch opens and just before release
+        self.assertAlmostEqual(self.peak((23.5e-6, 5e-6, 10e-6)), 7.0, delta=0.02)
+        self.assertAlmostEqual(self.peak((1.1925e-3, 5e-6, 10e-6)), 7.0, delta=0.02)
+
+    def test_switch_never_opens_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            self.peak(opened=2e-3)
+
+    def test_delay_shorter_than_window_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            self.peak(opened=1.195e-3)
 
 
 class StartUp(unittest.TestCase):
@@ -298,6 +351,40 @@ class Inputs(unittest.TestCase):
 
     def test_short_row(self):
         self.assertEqual(self.run_script("trip", os.path.join(CASES, "short_row.txt")).returncode, 1)
+
+    def iq_file(self, folder, drop=None, garble=False):
+        data = iq_case(pulses(2e-6))
+        data = {"time": data["time"], "v(vdd)": data["v(vdd)"], "v(por_n)": data["v(por_n)"],
+                "v(xdut.dis)": data["v(dis)"], "i(vmeter)": data["i(vmeter)"]}
+        if drop:
+            del data[drop]
+        path = os.path.join(folder, "iq.txt")
+        write(data, path)
+        if garble:
+            with open(path) as handle:
+                lines = handle.readlines()
+            lines[500] = lines[500].replace("e-06", "e-0x", 1)
+            with open(path, "w") as handle:
+                handle.writelines(lines)
+        return path
+
+    def test_iq_round_trip(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = self.run_script("iq", self.iq_file(folder))
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertIn("delay_peak_ua = 2", result.stdout)
+
+    def test_iq_missing_switch(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = self.run_script("iq", self.iq_file(folder, drop="v(xdut.dis)"))
+            self.assertEqual(result.returncode, 1)
+            self.assertIn("lacks v(dis)", result.stderr)
+
+    def test_iq_garbled_current(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = self.run_script("iq", self.iq_file(folder, garble=True))
+            self.assertEqual(result.returncode, 1)
+            self.assertIn("not a number", result.stderr)
 
     def test_unknown_bench(self):
         self.assertEqual(self.run_script("nobench", os.path.join(CASES, "short_row.txt")).returncode, 2)
