@@ -730,3 +730,45 @@ margin on the strong side, where the fast corners still pass. A single
 for up to 8.9 us, first fall 0.672 V). The detector's trips and
 hysteresis do not depend on ``Nz``, since ``hz`` stays at vss on slow
 ramps.
+
+23. Supply current of the trigger during the delay
+--------------------------------------------------
+
+The delay capacitor charges at about 0.5 mV/us, so the Schmitt trigger's
+input stays near VSPH for about 0.7 ms, and the old trigger of 1/4 um
+devices conducted from vdd through its NMOS feedback device meanwhile.
+The ``iq`` bench now also gives the highest 10 us average of the supply
+current from the switch opening (``dis`` falling) to the release of
+``por_n``, which leaves out the nanosecond spikes of the logic. On the
+old core it read 14.0 uA at tt and 17.8 to 23.2 uA at the fast corners,
+against the 3 uA that the specification gives for the supply current
+(``signoff sim signoff/por.toml iq``, extracted core). The own row
+``delay_current`` judges it at tt, and ``delay_current_corners`` prints
+the other four corners.
+
+=======  ================================================================  ==================================================
+Attempt  Change                                                            Result
+=======  ================================================================  ==================================================
+1        PMOS header from ``pbias`` and NMOS footer from ``nbias``,        peak 0.13 uA, but VSPH 0.84 and VSPL 0.13 vdd,
+         about 120 nA, old devices                                         set by the starved currents, not the ratios
+2        all six devices 0.15/20 um                                        2.43 uA at tt, but ``sch_n`` at only 0.37 vdd
+                                                                           when the supply passes 0.5 V on the 10 us ramp
+3        PMOS pair 1/10 um                                                 ``sch_n`` 0.954 vdd at 0.5 V, width 4 % short
+4        NMOS side of 0.15/10 um devices in series (lower and upper        2.37 uA at tt; VSPH 0.633, VSPL 0.301 vdd
+         0.15/20, feedback 0.15/30 um), PMOS pair kept at 1/4 um,
+         feedback PMOS 1/1.3 um
+=======  ================================================================  ==================================================
+
+Attempt 4 is kept. The trigger's own peak is 0.36 uA at tt and 0.63 uA
+at fast_cold (a sweep of the trigger alone, schematic, not kept), and no
+bias is mirrored in, so the trigger has no state without current.
+The width shortfall of attempt 3 was not explained: a check of gate
+leakage at 0.4 V moved the current by 39 pA only. Across the corners
+VSPH now spans 0.612 to 0.668 vdd, against 0.619 to 0.638 before, which
+lengthens the width at fast_hot by 12 % (0.937 against 0.835 ms on the
+10 us ramp, ``signoff sim signoff/por.toml powerup``, extracted core).
+The core was redrawn with the new devices (``signoff run
+signoff/por_core.toml``: DRC 0, LVS match, 10,707 um2, the planted
+mirror fault caught). At fast_hot and fast_cold the figure is 3.84 and
+3.48 uA, where the current after release alone is already 3.24 and
+2.79 uA, so the delay adds about 0.6 uA there.

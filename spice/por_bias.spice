@@ -10,7 +10,7 @@
 
 * supply-fed PMOS, 1/47 um as five units in series
 * Gate at vss gives no zero-current state, so no start-up network is
-* needed. L sets 0.60 uA at tt; the device runs in triode near saturation.
+* needed. L sets 0.6 uA at tt; the device runs in triode near saturation.
 Xload_0 stack  vss load_1 vdd sg13_lv_pmos w=1u l=9.4u ng=1
 Xload_1 load_1 vss load_2 vdd sg13_lv_pmos w=1u l=9.4u ng=1
 Xload_2 load_2 vss load_3 vdd sg13_lv_pmos w=1u l=9.4u ng=1
