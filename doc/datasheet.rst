@@ -22,26 +22,34 @@ senses. The brown-out detector is an NMOS pair at a current-density ratio of
 8 on an rhigh divider tap, so the trip follows one NMOS threshold and ratios
 of resistor units. A hold latch keeps the capacitor empty until the supply
 has been good and the capacitor empty for about 4 us, so a dip of any length
-that the detector sees restarts the whole delay.
+that the detector sees restarts the whole delay. A fast-drop term keeps the
+old supply on a MIM and asserts the reset when the supply falls faster than
+the detector can follow, so dips of any depth are caught within the dip.
 
 2. Features
 -----------
 
-- Reset width of 0.80 to 2.05 ms at the five corners of process, supply
+- Reset width of 0.83 to 2.05 ms at the five corners of process, supply
   (1.08 to 1.32 V) and temperature (0 to 70 C), on ramps of 10 us and 10 ms
-- Falling trip of 0.81 to 0.96 V and release of at most 1.004 V at the five
-  corners, at 3 sigma of mismatch, untrimmed
+- Falling trip of 0.81 to 0.96 V and release of at most 1.005 V at the five
+  corners, at 3 sigma of mismatch, untrimmed; 0.796 to 0.983 V for the
+  detector alone at the crossings of the MOS and passive corners, with
+  mismatch
 - Hysteresis of 35 to 42 mV
 - Output held below 30 % of the supply from 50 mV up, on ramps of 10 us
   and 10 ms
 - A dip to 0.70 V that stays below 0.78 V for 0.8 us restarts the full
   width at the five corners with edges of 100 ns or 1 us, and shorter ones
   are ignored without a partial reset
-- 1.97 uA supply current after release at tt, 1.2 V and 27 C, and up to
-  3.20 uA at the fast corners
+- Dips of any depth, from 0.70 V down to 0 V, asserted within 1.3 us of
+  the supply falling below 0.78 V, and within 0.45 us for dips to 0.5 V
+  and below (table in section 5.2)
+- 1.98 uA supply current after release at tt, 1.2 V and 27 C, and up to
+  3.28 uA at the fast corners; 2.38 uA at tt during the delay, as the
+  highest 10 us average
 - No false reset under 60 mVpp, 10 MHz supply ripple about 1.08 V
 - No trim and no external parts
-- Delay core drawn and extracted, 10,691 um2
+- Delay core drawn and extracted, 10,707 um2
 
 3. Pins
 -------
@@ -86,7 +94,8 @@ Block          Function
 ``por_bod``    brown-out detector, hysteresis by a shorted divider unit
 ``por_out``    hold latch, clear timer, switch drive ``dis`` and its
                supply-following copy ``wake``,
-               ``por_n = NOR(wake, dis, sch_n)`` and output buffer
+               ``por_n = NOR(wake, dis, sch_n)``, output buffer and
+               fast-drop term
 =============  ==============================================================
 
 5. Operation
@@ -124,6 +133,56 @@ supply returned from short dips at the fast corners, as it does on a fast
 power-up ramp, so even the shortest dip tried there restarted the width
 (section 8.3).
 
+A supply that falls faster than the detector can follow, or below the
+0.45 V or so where the detector's stages lose their gain, is caught by the
+fast-drop term in ``por_out``. A 600 fF MIM (``vmem``) is charged from
+the supply through a diode and keeps the old supply. A PMOS from
+``vmem``, with its gate on the supply, raises ``drop`` once it outruns a
+sink mirrored from ``nbias``. ``drop`` sets the latch, blocks its clear
+and pulls ``por_n`` down through its own NMOS, driven from ``vmem`` and
+so whatever the supply has fallen to. ``vmem`` follows a supply that
+falls slower than about 0.1 V/us, so slow brown-outs are left to the
+detector. The table below gives the assertion, from the supply falling
+below 0.78 V to ``por_n`` below half the supply, for 5 us dips to each
+depth (``signoff run signoff/por.toml``, ``dip``, own rows
+``dip_assert_depths`` and ``dip_no_runt_depths``, extracted core). A 0
+means that the reset was already asserted when the supply crossed
+0.78 V. Every dip restarted the full width, and ``por_n`` stayed under
+0.84 % of the supply on the way back from 0.5 V.
+
+=========  ======  ========  =========  ========  ========  =========
+Dip to     Edges   tt        slow_cold  fast_hot  slow_hot  fast_cold
+=========  ======  ========  =========  ========  ========  =========
+0 V        1 us    0.067 us  0.250 us   0         0.163 us  0
+0.2 V      1 us    0.080 us  0.301 us   0         0.194 us  0.005 us
+0.3 V      1 us    0.089 us  0.336 us   0         0.216 us  0.016 us
+0.4 V      1 us    0.102 us  0.381 us   0         0.244 us  0.035 us
+0.5 V      1 us    0.121 us  0.441 us   0         0.283 us  0.067 us
+0.70 V     1 us    0.917 us  1.003 us   0.096 us  0.745 us  0.894 us
+0 V        100 ns  0.015 us  0.036 us   0.002 us  0.027 us  0.004 us
+0.2 V      100 ns  0.017 us  0.042 us   0.001 us  0.032 us  0.004 us
+0.3 V      100 ns  0.018 us  0.046 us   0.001 us  0.035 us  0.004 us
+0.4 V      100 ns  0.019 us  0.052 us   0         0.039 us  0.003 us
+0.5 V      100 ns  0.021 us  0.070 us   0         0.043 us  0.003 us
+0.70 V     100 ns  0.032 us  1.280 us   0         1.139 us  0.002 us
+=========  ======  ========  =========  ========  ========  =========
+
+A 300 ns drop to 0 V with 100 ns edges is asserted within 0.036 us at every
+corner, and the full width restarts.
+
+The term does not answer a fast droop that stays above the trip. Droops to
+1.0 and 0.95 V lasting 5 us, with 1 us and 100 ns edges, gave no reset at
+tt, slow_cold and fast_hot, except at fast_hot with 100 ns edges to
+0.95 V, where the detector asserted the reset after 5.2 us. A droop to
+0.90 V, 13 mV above the falling trip at tt and 69 mV above it at fast_hot,
+was asserted by the detector after 3.0 to 3.5 us at tt and 2.5 to 3.1 us
+at fast_hot, since its mirror keeps the old current for a while. Ripple of
+60 mVpp at 10 MHz centred 45 and 60 mV above each corner's falling trip
+left ``por_n`` at 99.3 % of the supply or above at the five corners. These
+cases come from copies of the ``dip`` and ``ripple`` decks (schematic
+blocks, extracted core, design notes, section 21), and no row judges
+them.
+
 .. figure:: plot_hysteresis.png
 
    ``bod_n`` against the supply on 2 ms ramps up and down, in the whole reset
@@ -142,11 +201,13 @@ says otherwise they come from ``signoff run signoff/por.toml``, with every
 block a schematic except the core, which is extracted from its layout
 (marked "extracted core"). The sign-off's own table calls these rows met on
 the schematic, but the netlist of each of its runs holds the core as
-extracted by Magic. Rows with seeds give the 3-sigma bounds about the
-mean of 30 or 10 mismatch samples, and the typical value is their mean at
-tt. The other rows give the range over the five corners of the table in
-section 7 without mismatch. Rows from ``make characterise`` have no
-mismatch and name their netlist (section 8).
+extracted by Magic. The trip rows give the 3-sigma bounds about the mean
+of 30 mismatch samples, the dip and core rows the range of their 10
+samples, and the typical value is their mean at tt. The other rows give
+the range over the five corners of the table in section 7 without
+mismatch. Rows from ``make characterise`` have no mismatch, name their
+netlist, and come from the circuit before the changes of the design
+notes, sections 21 to 23 (section 8).
 
 .. list-table::
    :header-rows: 1
@@ -178,41 +239,41 @@ mismatch and name their netlist (section 8).
      -
    * - Falling trip
      - 0.811
-     - 0.887
-     - 0.962
+     - 0.888
+     - 0.963
      - V
      - 30 seeds at tt, slow_hot and fast_cold, 2 ms ramps
      - ``trip``
      - extracted core
    * - Rising release
      - 0.846
-     - 0.926
-     - 1.004
+     - 0.927
+     - 1.005
      - V
      - as falling trip
      - ``trip``
      - extracted core
    * - Hysteresis
-     - 35.2
+     - 35.1
      - 38.9
-     - 42.1
+     - 42.4
      - mV
      - as falling trip
      - ``trip``
      - extracted core
    * - Reset width
-     - 0.799
-     - 1.22
+     - 0.830
+     - 1.23
      - 2.05
      - ms
-     - 10 us and 10 ms ramps; typical at tt on the 10 us ramp, 1.74 ms on
-       the 10 ms ramp
+     - 10 us and 10 ms ramps; typical at tt on the 10 us ramp, 1.74 ms
+       on the 10 ms ramp
      - ``powerup``
      - extracted core
    * - Highest ``por_n`` before release
      -
      -
-     - 0.0024
+     - 0.0029
      - % of vdd
      - from a supply of 0.5 V up to release, both ramps
      - ``powerup``
@@ -227,12 +288,30 @@ mismatch and name their netlist (section 8).
      - ``make characterise``
      - schematic
    * - Assertion in a 5 us dip to 0.70 V
-     - 0.89
-     - 0.93
-     - 1.09
+     - 0.86
+     - 0.92
+     - 1.10
      - us
      - from the supply falling below 0.78 V; 10 seeds at tt and at
        slow_cold, 1 us edges
+     - ``dip``
+     - extracted core
+   * - Assertion in 5 us dips of any depth
+     - 0
+     -
+     - 1.28
+     - us
+     - dips to 0, 0.2, 0.3, 0.4, 0.5 and 0.70 V with 100 ns and 1 us
+       edges, five corners; at most 0.44 us for 0.5 V and below (section
+       5.2)
+     - ``dip``
+     - extracted core
+   * - Assertion in a 300 ns drop to 0 V
+     - 0.002
+     - 0.015
+     - 0.036
+     - us
+     - 100 ns edges, five corners
      - ``dip``
      - extracted core
    * - Detector response, 100 mV overdrive
@@ -253,14 +332,14 @@ mismatch and name their netlist (section 8).
        wcs passives and 0 C
      - ``make characterise``
      - schematic
-   * - Highest ``por_n`` coming back from a 5 us dip to 0 V
+   * - Highest ``por_n`` coming back from a dip
      -
      -
-     - 35.0
+     - 0.93
      - % of vdd
-     - from a supply of 0.5 V up to 1 us before the release, 1 us edges,
-       five corners; over the 30 % of the power-up row at slow_cold
-       (section 11)
+     - from a supply of 0.5 V and the dip's floor up to 1 us before the
+       release; 5 us dips of any depth as above and a 300 ns drop to 0
+       V, five corners
      - ``dip``
      - extracted core
    * - Assertion after a dip that only touches 0 V
@@ -273,7 +352,7 @@ mismatch and name their netlist (section 8).
      - ``make characterise``
      - schematic
    * - Width after a 5 us dip to 0.70 V
-     - 1.21
+     - 1.20
      - 1.23
      - 1.25
      - ms
@@ -289,28 +368,37 @@ mismatch and name their netlist (section 8).
      - ``dip``
      - extracted core
    * - Width after a 1 us dip 0.4 ms into the delay
-     - 100.04
-     - 100.12
-     - 100.17
+     - 100.16
+     - 100.18
+     - 100.22
      - % of power-up width
      - dip to 0.70 V, five corners
      - ``middip``
      - extracted core
    * - Lowest ``por_n`` under supply ripple
-     - 99.50
-     - 99.62
-     - 99.73
+     - 99.47
+     - 99.60
+     - 99.72
      - % of vdd
-     - 20 us of 60 mVpp, 10 MHz square ripple with 1 ns edges about 1.08 V
+     - 20 us of 60 mVpp, 10 MHz square ripple with 1 ns edges about 1.08
+       V
      - ``ripple``
      - extracted core
    * - Supply current after release
-     - 1.32
-     - 1.97
-     - 3.20
+     - 1.33
+     - 1.98
+     - 3.28
      - uA
-     - typical at tt, 1.2 V, 27 C (``iq`` of the sign-off); five corners
-       from ``make characterise``
+     - typical at tt, 1.2 V, 27 C, the only corner judged; five corners
+     - ``iq``
+     - extracted core
+   * - Supply current during the delay
+     - 1.53
+     - 2.38
+     - 3.88
+     - uA
+     - highest 10 us average from the switch opening to the release;
+       typical at tt, the only corner judged; five corners
      - ``iq``
      - extracted core
    * - Generator current 20 us after the ramp
@@ -321,10 +409,19 @@ mismatch and name their netlist (section 8).
      - both ramps, five corners
      - ``startup``
      - extracted core
+   * - Supply at the first fall of ``bod_n`` on a rising supply
+     - 0.862
+     -
+     -
+     - V
+     - detector alone, ramps of 10 us to 1 ms, five corners; on ramps of
+       12 to 30 us that stop at 0.75 and 0.80 V, ``bod_n`` never falls
+     - ``ramp``
+     - schematic
    * - Core delay
-     - 0.939
-     - 1.101
-     - 1.150
+     - 1.039
+     - 1.102
+     - 1.124
      - ms
      - core alone fed its nominal bias, 10 seeds at each of the five
        corners
@@ -333,18 +430,19 @@ mismatch and name their netlist (section 8).
    * - Model width against the transistors'
      -
      -
-     - 2.81
+     - 0.88
      - %
-     - 10 us ramp, model fitted at each of the five corners; 0.27 % at tt
+     - 10 us ramp, model fitted at each of the five corners; 0.07 % at
+       tt
      - ``model``
      - model, extracted core
    * - Width spread over corners and ramps
      -
-     - 2.56
+     - 2.47
      -
      - ratio
-     - longest over shortest reset width; the specification's stretch row
-       asks for at most 2
+     - longest over shortest reset width; the specification's stretch
+       row asks for at most 2
      - ``powerup``
      - extracted core
 
@@ -377,7 +475,7 @@ Figure                                      Ten crossings   With seeds      Run
 ==========================================  ==============  ==============  ===============================================
 Falling trip                                0.808 to 0.969  0.796 to 0.983  ``make crossings``; ``por_crossings.toml`` seeds
 Release, highest                            1.009 V         1.024 V         as above
-Hysteresis                                  34.5 to 42.5    33.9 to 41.9    as above, mV
+Hysteresis                                  34.5 to 42.5    34.0 to 41.9    as above, mV
 Generator current                           0.373 to 0.893                  ``make crossings``, uA
 Leakage into vcap, share of charge current  0.17 to 3.31 %                  ``make crossings``
 ==========================================  ==============  ==============  ===============================================
@@ -396,15 +494,21 @@ too.
 and ``summary.txt`` (the worst row of each) under ``build/datasheet``. It
 also runs the sign-off's ``iq`` bench at all five corners with the
 extracted core (``signoff sim signoff/por.toml iq``, log in
-``build/datasheet/iq.log``), which gives the supply current row of
-section 6. Every other run is the whole reset on
+``build/datasheet/iq.log``), which gave the supply current rows of
+section 6 before the sign-off run printed them at every corner. Every other run is the whole reset on
 the schematic (the core as ``spice/por_core.spice``, not extracted), with
 no mismatch, one ngspice thread a run and at most three runs at once,
 in a folder made from the corner files of ``make blocks``. The runs cover
 the five corners and the crossings ff_wcs_cold and ff_wcs_hot, where the
 trip is lowest. The searches run by count, never by time. The figures
-below are from the last run of the target, with the decks and the circuit
-as committed beside this file.
+below are from the last run of the target, which was made on the circuit
+before the fast-drop term of ``por_out``, the new start-up hold sink of
+``por_bod`` and the new trigger of ``por_core`` (design notes, sections 21
+to 23), and was not run again since. The fast-drop term changes the
+figures of dips that fall fast below about 0.5 V, such as section 8.3's
+dips that only touch 0 V, which were not run again. The new trigger moves
+the widths of section 8.4 by up to 12 % at fast_hot. The supply current rows no longer come from this target but
+from the sign-off run.
 
 8.1 Lowest supply from which por_n is held low
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -559,13 +663,17 @@ output ``por_n``. Its parameters are fitted at each corner by the sign-off
 bench ``model`` from short decks of the blocks (generator current at
 1.08, 1.2 and 1.32 V, charging current and capacitance, trigger
 thresholds, detector thresholds and response). On the 10 us ramp its
-width is within 0.21 to 2.81 % of the transistors' at the five corners
+width is within 0.07 to 0.88 % of the transistors' at the five corners
 (``signoff run signoff/por.toml``, bench ``model``, against the extracted
-core), and
-on the 10 ms ramp within -1.3 to +3.1 % (against ``signoff sim
-signoff/por.toml powerup --at ramp=1e-2``). Below 0.5 V the model holds
-``por_n`` low and loses its logic state, so a collapse restarts the whole
-reset.
+core). On the 10 ms ramp it was within -1.3 to +3.1 % (against
+``signoff sim signoff/por.toml powerup --at ramp=1e-2``), on the circuit
+before the changes of the design notes, sections 21 to 23. Below 0.5 V
+the model holds ``por_n`` low and loses its logic state, so a collapse
+restarts the whole reset. The model holds no fast-drop term: it asserts a
+fast dip after the detector's fitted response, or at once below 0.5 V,
+where the transistors assert within tens of nanoseconds (section 5.2).
+Its testbench checks a 5 us dip to 0.3 V with 1 us edges, asserted by
+the time the supply is back at 0.5 V and followed by the full width.
 
 Runs that would be too long for the transistors use the model. ``make
 model-records MODEL_CORNERS="slow_cold fast_hot slow_hot fast_cold"``
@@ -608,8 +716,8 @@ transistors, is the figure to use.
 
 ``layout/por_core.py`` draws the core (mirrors with dummies, the four MIM
 units, the switch and the trigger). ``signoff run signoff/por_core.toml``
-found no DRC error and an LVS match (112 devices, 6 ports), and extracted
-162 fF of wiring on an area of 10,691 um2. The other blocks are schematics
+found no DRC error and an LVS match (116 devices, 6 ports), and extracted
+170 fF of wiring on an area of 10,707 um2. The other blocks are schematics
 and are not drawn.
 
 .. figure:: por_core_layout.png
@@ -624,33 +732,25 @@ The list below gives every figure that misses its limit, a case that the
 design does not catch, and a figure that exceeds a limit outside the
 limit's own conditions.
 
-- Reset width spread over the five corners and both ramps is 2.56 to 1
-  (0.799 ms at fast_cold on the 10 us ramp, 2.05 ms at slow_hot on the
+- Reset width spread over the five corners and both ramps is 2.47 to 1
+  (0.830 ms at fast_cold on the 10 us ramp, 2.05 ms at slow_hot on the
   10 ms ramp), against the specification's stretch row of at most 2 to 1
   (``powerup``, extracted core). The stretch row gates nothing.
 - At ff MOS with wcs passives and 0 C, a dip to 0.70 V with 1 us edges is
   caught only once it stays 1.31 us below 0.78 V, so a 1 us dip (the
   shorter length of the own row ``dip_no_runt``) is not caught. The trip
   there is 0.81 V, the dip has about 0.11 V of overdrive, and the detector
-  needs 1.92 us at 100 mV (sections 8.2 and 8.3). At 70 C the dip is caught
-  from 0.98 us. A 5 us dip asserts after 1.57 us at 0 C (design notes,
-  section 16). No configuration row runs dips at the crossings.
-- Coming back from a 5 us dip to 0 V, ``por_n`` reaches 35.0 % of the
-  supply at slow_cold with the supply above 0.5 V, over the 30 % that
-  the power-up row allows (own row ``collapse_asserted``, ``dip``,
-  extracted core). It is the charge that the 100 fF of reset wiring keeps
-  through the collapse, and the output is not driven high. Seven
-  attempts are recorded in the design notes, section 20. The other
-  corners stay under 0.02 %.
-- A dip that only touches 0 V is shorter than the detector's response.
-  ``por_n`` is asserted up to 83 ns after the supply has passed 0.5 V on
-  the way back (slow_cold, 1 us edges, section 8.3), and the full width
-  then restarts. No row judges this case.
-- The supply current after release is 3.20 uA at fast_hot and 2.78 uA at
-  fast_cold (``make characterise``, ``iq``, extracted core). The
-  specification's 3 uA holds at the typical corner, where it is 1.97 uA,
-  so this is no miss of a row, but a design that budgets 3 uA at every
-  corner must allow for it.
+  needs 1.92 us at 100 mV (sections 8.2 and 8.3, before the changes of the
+  design notes, sections 21 to 23). At 70 C the dip is caught from
+  0.98 us. A 5 us dip asserts after 1.57 us at 0 C (design notes, section
+  16). No configuration row runs dips at the crossings.
+- The supply current after release is 3.28 uA at fast_hot and 2.82 uA at
+  fast_cold, and its highest 10 us average during the delay is 3.88 and
+  3.50 uA there (``iq``, extracted core; own row ``delay_current`` judges
+  tt only, and ``delay_current_corners`` prints the other corners). The
+  specification's 3 uA holds at the typical corner, where the two figures
+  are 1.98 and 2.38 uA, so this is no miss of a row, but a design that
+  budgets 3 uA at every corner must allow for it.
 
 12. Runs and figures
 --------------------
@@ -662,16 +762,16 @@ with ``layout/plot.py``. ``make plots`` installs matplotlib into
 this file. The table below lists the targets that made the figures of this
 datasheet.
 
-=============================================  ======================================  ==============
-Target or command                              Figures                                 Netlist
-=============================================  ======================================  ==============
-``signoff run signoff/por.toml``               section 6 rows named by bench           extracted core
-``signoff run signoff/por_core.toml``          core delay, DRC, LVS, area              extracted core
-``signoff run signoff/por_crossings.toml``     detector at five crossings              schematic
-``make crossings``                             section 7 table, ten crossings          schematic
-``make characterise``                          section 8, hysteresis and dip figures   schematic
-``make characterise``, ``iq``                  supply current at five corners          extracted core
-``signoff sim signoff/por.toml powerup``       power-up and width figures              extracted core
-``signoff sim signoff/por.toml model``         model width against the transistors    model, extracted core
-``make model-records``                         section 9                               model
-=============================================  ======================================  ==============
+==========================================  =====================================  =====================
+Target or command                           Figures                                Netlist
+==========================================  =====================================  =====================
+``signoff run signoff/por.toml``            section 6 rows named by bench          extracted core
+``signoff run signoff/por_core.toml``       core delay, DRC, LVS, area             extracted core
+``signoff run signoff/por_crossings.toml``  detector at five crossings             schematic
+``make crossings``                          section 7 table, ten crossings         schematic
+``make characterise``                       section 8, hysteresis and dip figures  schematic
+``make characterise``, ``iq``               supply current at five corners         extracted core
+``signoff sim signoff/por.toml powerup``    power-up and width figures             extracted core
+``signoff sim signoff/por.toml model``      model width against the transistors    model, extracted core
+``make model-records``                      section 9                              model
+==========================================  =====================================  =====================

@@ -62,13 +62,13 @@ comparator currents). ``bod_n`` also depended on the generator at low supply.
 Three structures were tried, each as a DC sweep of the rising trip over the
 five corners with the output node clamped at half the supply:
 
-=====  ==========================================================  ==========
-Try    Structure                                                   Spread
-=====  ==========================================================  ==========
-1      PMOS on an rhigh divider under an NMOS diode, ``ibod`` sink  0.37 V
-2      rhigh current from a PMOS diode, mirrored against ``ibod``    0.17 V
-3      NMOS on an rhigh divider against an rhigh-set PMOS current  0.05 V
-=====  ==========================================================  ==========
+===  ===========================================================  ======
+Try  Structure                                                    Spread
+===  ===========================================================  ======
+1    PMOS on an rhigh divider under an NMOS diode, ``ibod`` sink  0.37 V
+2    rhigh current from a PMOS diode, mirrored against ``ibod``   0.17 V
+3    NMOS on an rhigh divider against an rhigh-set PMOS current   0.05 V
+===  ===========================================================  ======
 
 The third is built. Its NMOS runs in strong inversion, so its Vgs rises with
 the reference current, which grows from slow to fast and from cold to hot
@@ -154,15 +154,15 @@ default tolerance at a 0.1 us maximum step does not. The thresholds of the
 ``trip`` seeds moved by at most 0.02 %, their hysteresis by at most 0.5 %,
 and the core delay by at most 0.4 %.
 
-==========================================  =======  =================  ===========  ===========  ======================
-Figure                                      Default  Default, 0.1 us    trtol 0.05   trtol 0.02   trtol 0.1, 0.1 us
-==========================================  =======  =================  ===========  ===========  ======================
-``dip`` tt sample 3, assertion (us)         0.701    0.691              0.795        0.795        0.795
-``dip`` tt sample 3, width (ms)             1.202    1.207              1.210        1.210        1.210
-``dip`` fast_hot, 5 us at 0.70 V, assertion 0.374    0.368              0.419        0.419        0.419
-``powerup`` fast_cold, 10 us, width (ms)    0.792    0.798              0.800        0.800        0.800
-``powerup`` tt, 10 us, width (ms)           1.221    1.225              1.228        1.228        1.228
-==========================================  =======  =================  ===========  ===========  ======================
+=================================================  =======  ===============  ==========  ==========  =================
+Figure                                             Default  Default, 0.1 us  trtol 0.05  trtol 0.02  trtol 0.1, 0.1 us
+=================================================  =======  ===============  ==========  ==========  =================
+``dip`` tt sample 3, assertion (us)                0.701    0.691            0.795       0.795       0.795
+``dip`` tt sample 3, width (ms)                    1.202    1.207            1.210       1.210       1.210
+``dip`` fast_hot, 5 us at 0.70 V, assertion (us)   0.374    0.368            0.419       0.419       0.419
+``powerup`` fast_cold, 10 us, width (ms)           0.792    0.798            0.800       0.800       0.800
+``powerup`` tt, 10 us, width (ms)                  1.221    1.225            1.228       1.228       1.228
+=================================================  =======  ===============  ==========  ==========  =================
 
 Earlier tries (trapezoidal integration, ``maxord``, ``itl4`` up to 1000,
 ``gmin``, bypass, ``rshunt``, ideal resistors, supply decoupling,
@@ -539,18 +539,18 @@ edges, and 100 ns edges where the table gives two figures). The table
 below gives ``recovery_assert_pct`` at slow_cold, the worst corner in
 every run.
 
-=======  ================================================================  ===============
-Attempt  Change                                                            slow_cold
-=======  ================================================================  ===============
-none     the circuit as it was                                             101 %
-1        timer MIM returned to vdd, 24 fF MIM from ``hold`` to vdd        no change
-2        ``hold`` added to the reset NOR                                   52 %
-3        96 fF on ``hold``, its NOR input NMOS 2 um wide                   48.8 %
-4        24 fF MIM from ``hold_n`` to vss, its NMOS from ``hold`` 1 um     44.2 %
-5        ``wake`` in place of ``hold`` at the reset NOR                    44.0 %
-6        ``wake`` also pulls ``por_n`` down through a 4 um NMOS            38.4, 35.1 %
-7        that NMOS 10 um, the MIM on ``wake`` 216 fF                       34.0, 36.6 %
-=======  ================================================================  ===============
+=======  =============================================================  ============
+Attempt  Change                                                         slow_cold
+=======  =============================================================  ============
+none     the circuit as it was                                          101 %
+1        timer MIM returned to vdd, 24 fF MIM from ``hold`` to vdd      no change
+2        ``hold`` added to the reset NOR                                52 %
+3        96 fF on ``hold``, its NOR input NMOS 2 um wide                48.8 %
+4        24 fF MIM from ``hold_n`` to vss, its NMOS from ``hold`` 1 um  44.2 %
+5        ``wake`` in place of ``hold`` at the reset NOR                 44.0 %
+6        ``wake`` also pulls ``por_n`` down through a 4 um NMOS         38.4, 35.1 %
+7        that NMOS 10 um, the MIM on ``wake`` 216 fF                    34.0, 36.6 %
+=======  =============================================================  ============
 
 The sizes in the table are the netlist's (4 x 4 um on ``hold_n`` and
 12 x 12 um on ``wake``). An earlier version of this note gave 48 and
@@ -632,20 +632,20 @@ of the ``dip`` run's deck that writes the inner nodes, and on a short
 deck of the term alone at the seven corners of ``make characterise``
 (schematic, not kept).
 
-=======  ================================================================  ==============================================
-Attempt  Change                                                            Result
-=======  ================================================================  ==============================================
-1        294 fF MIM charged by four 0.15/10 um PMOS in series with their   5 us dip to 0.45 V, 1 us edges: asserted
-         gates on ``drop``; ``drop`` from a 1/0.5 um PMOS against a         2.02 us after the floor at tt (detector),
-         0.15/10 um NMOS, both gates on the supply                          3.62 us at slow_cold; ``vmem`` fell from 1.2 to
-                                                                           0.80 V with the supply, ``drop`` reached 0.14 V
-2        a diode-connected PMOS charges ``vmem``; the pull-down of          10 us fall to 0 V: ``drop`` rose only at 0.23
-         ``drop`` two 0.15/10 um NMOS on the supply, PMOS 0.15/10,          to 0.39 V; the crossing current drained
-         1/1 and 4/0.5 um                                                   ``vmem`` from 1.17 to 0.56 V at tt
-3        the pull-down a 0.15/10 um mirror unit of ``nbias``, opened       10 us fall to 0 V: ``drop`` rises at 0.40 to
-         while ``drop`` is high; a 40 um long NMOS on the supply resets    0.54 V with ``vmem`` at 0.64 to 0.90 V; every
-         ``drop``; 600 fF                                                  dip row met at tt, slow_cold and fast_hot
-=======  ================================================================  ==============================================
+=======  ==================================================  ==================================================
+Attempt  Change                                              Result
+=======  ==================================================  ==================================================
+1        294 fF MIM charged by four 0.15/10 um PMOS in       5 us dip to 0.45 V, 1 us edges: asserted 2.02 us
+         series with their gates on ``drop``; ``drop`` from  after the floor at tt (detector), 3.62 us at
+         a 1/0.5 um PMOS against a 0.15/10 um NMOS, both     slow_cold; ``vmem`` fell from 1.2 to 0.80 V with
+         gates on the supply                                 the supply, ``drop`` reached 0.14 V
+2        a diode-connected PMOS charges ``vmem``; the        10 us fall to 0 V: ``drop`` rose only at 0.23 to
+         pull-down of ``drop`` two 0.15/10 um NMOS on the    0.39 V; the crossing current drained ``vmem`` from
+         supply, PMOS 0.15/10, 1/1 and 4/0.5 um              1.17 to 0.56 V at tt
+3        the pull-down a 0.15/10 um mirror unit of           10 us fall to 0 V: ``drop`` rises at 0.40 to
+         ``nbias``, opened while ``drop`` is high; a 40 um   0.54 V with ``vmem`` at 0.64 to 0.90 V; every dip
+         long NMOS on the supply resets ``drop``; 600 fF     row met at tt, slow_cold and fast_hot
+=======  ==================================================  ==================================================
 
 The first charger returned ``vmem``'s charge to the falling supply within
 about 0.5 us, since its gates were at 0 V until ``drop`` rose. A diode
@@ -662,6 +662,13 @@ slow_cold and fast_hot (schematic blocks, extracted core) gave every
 case met. The assertion was 0.015 to 0.12 us at tt for dips to 0.5 V and
 below, and 0.93 us for 0.70 V with 1 us edges, where the detector acts
 first. ``collapse_asserted`` fell from 35.0 % to 0.62 % at slow_cold.
+The sign-off run (``signoff run signoff/por.toml``) met every case at
+the five corners: assertion at most 1.28 us (0.70 V with 100 ns edges at
+slow_cold, where the detector acts) and at most 0.44 us for dips to 0.5 V
+and below, ``por_n`` at most 0.93 % of the supply on the way back, and
+no runt (datasheet, section 5.2). The dip bench now starts the dip at
+3 ms and stops 3.5 ms after it, in place of 6 and 7 ms, to pay for its 60
+new runs; the longest restarted width is 2.0 ms.
 The assertion is now counted from the supply crossing 0.78 V, as the
 locked row reads, and not from 80 mV above the dip's floor, which for a
 deep dip started the count late. A reset already asserted at that
@@ -769,6 +776,6 @@ lengthens the width at fast_hot by 12 % (0.937 against 0.835 ms on the
 10 us ramp, ``signoff sim signoff/por.toml powerup``, extracted core).
 The core was redrawn with the new devices (``signoff run
 signoff/por_core.toml``: DRC 0, LVS match, 10,707 um2, the planted
-mirror fault caught). At fast_hot and fast_cold the figure is 3.84 and
-3.48 uA, where the current after release alone is already 3.24 and
-2.79 uA, so the delay adds about 0.6 uA there.
+mirror fault caught). At fast_hot and fast_cold the figure is 3.88 and
+3.50 uA in the sign-off run, where the current after release alone is
+already 3.28 and 2.82 uA, so the delay adds about 0.6 uA there.

@@ -13,7 +13,11 @@ specification and checking it with hand calculations, before any design
 work. A second reading added the short-dip case, and a third, after the
 first cut, added the findings of section 7 of the plan's review (rows 8 to
 10), and a fourth, after the crossings were run, those of its section 8
-(rows 13 to 16). Every finding is closed only by the run that it names. The table
+(rows 13 to 16). A review of the landed netlists then ran cases between
+the benches and added rows 17 to 19. The findings of section 9 of the
+plan's review concern the brown-out trim, which is not built yet, and
+stand open as rows 20 to 22. Every finding is closed only by the run that
+it names. The table
 below gives each finding with its failing case, its severity, the fix, and
 the covering run. Status is what ``signoff run signoff/por.toml`` showed,
 on the schematic with the extracted core, unless the row names another
@@ -202,6 +206,74 @@ run.
        and release rows
      - closed: 34.5 to 42.6 mV at five corners; 33.9 to 41.9 mV at the
        crossings with their seeds, release at most 1.024 V
+   * - 17
+     - A dip to below 0.45 V with 1 us edges, or a 300 ns drop to 0 V,
+       outruns the detector: a 5 us dip to 0.3 V asserted ``por_n`` only on
+       the way back, 6.2 us after the dip started at tt, and a drop to 0 V
+       left ``por_n`` at 46 % of the supply at 0.54 V at slow_cold
+     - high
+     - fast-drop term in ``por_out``: a MIM keeps the old supply and powers
+       a latch set and a pull-down of ``por_n`` once the supply falls faster
+       than about 0.1 V/us by more than a threshold (design notes, section
+       21)
+     - own rows ``dip_assert_depths``, ``dip_no_runt_depths`` and
+       ``collapse_asserted`` over 5 us dips to 0, 0.2, 0.3, 0.4, 0.5 and
+       0.70 V with 100 ns and 1 us edges, and the ``short_drop`` rows for a
+       300 ns drop to 0 V, five corners (``dip``)
+     - closed: assertion at most 1.28 us (0.70 V, slow_cold) and at most
+       0.44 us for 0.5 V and below; ``por_n`` at most 0.93 % of the supply
+       on the way back; no runt; ``collapse_asserted`` 0.84 % against
+       35.0 % before
+   * - 18
+     - The Schmitt trigger conducts through its pull-down stack while the
+       capacitor charges through its thresholds: 14.0 uA at tt as the
+       highest 10 us average during the delay, against 3 uA
+     - medium
+     - NMOS side of the trigger built of 0.15/10 um devices in series,
+       PMOS side kept, switching points unchanged; the core redrawn
+       (design notes, section 23)
+     - own row ``delay_current`` at tt, ``delay_current_corners`` printed
+       at the other four (``iq``); ``signoff run signoff/por_core.toml``
+     - closed at tt: 2.38 uA; 1.53 to 3.88 uA at the other corners, over
+       3 uA at fast_hot and fast_cold, where the current after release is
+       already 3.28 and 2.82 uA; core DRC 0, LVS match, mirror fault caught
+   * - 19
+     - The start-up hold of the detector is released by a copy of ``nb``,
+       which settles before ``cmp``: ``bod_n`` fell at 0.571 to 0.821 V on
+       20 to 50 us ramps, and on ramps that stop at 0.75 or 0.80 V it was
+       low for longer than the clear timer
+     - high
+     - the hold's sink ``Nz`` made about a tenth of the second stage's
+       current, 0.4/20 um (design notes, section 22)
+     - own rows ``ramp_first_fall`` (ramps of 10 us to 1 ms) and
+       ``ramp_below_trip`` (12 to 30 us ramps that stop at 0.75 and 0.80 V),
+       detector alone, five corners (``ramp``)
+     - closed: first fall at 0.862 V or higher; ``bod_n`` never low on the
+       ramps that stop below the trip (schematic)
+   * - 20
+     - The hysteresis of the trimmed detector falls below 30 mV at the
+       lowest codes (plan's review, 9.1)
+     - medium
+     - shorted unit sized for code 0, about 64 um (plan's review, 9.1)
+     - the trim bench's hysteresis rows, codes 0 and 7 at 70 C
+     - open: the trim is not built yet (plan, section 10)
+   * - 21
+     - The trim range misses the low 3-sigma tail of the falling trip
+       (plan's review, 9.2)
+     - low
+     - half units of 24 um (plan's review, 9.2)
+     - the trim bench at the seeded extremes of the crossings
+     - open: the trim is not built yet (plan, section 10)
+   * - 22
+     - A tap word with no tap floats the comparator and holds the reset for
+       ever (plan's review, 9.3)
+     - high
+     - the register stores the 3-bit code and its complement, and the taps
+       are decoded from the checked code (plan's review, 9.3)
+     - the register's Icarus bench forcing every word into both copies;
+       the brown-out deck with the synthesised register
+     - open: the trim is not built yet (plan, section 10)
+
 
 2. Changes to the plan
 ----------------------

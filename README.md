@@ -18,6 +18,10 @@ capacitor. A stacked switch holds the capacitor empty while a hold latch,
 set by the brown-out detector, is set. The latch clears only once the
 supply has been good and the capacitor empty for about 4 us, so a dip of
 any length, at any time, restarts the whole delay.
+A supply that falls faster than the detector can follow is caught by a
+fast-drop term in the output logic, which keeps the old supply on a MIM
+and from it sets the latch and pulls `por_n` down, so a dip of any depth
+asserts the reset within the dip.
 
 ## 1. Block diagram
 
@@ -40,7 +44,7 @@ The core is drawn by `layout/por_core.py`; the other blocks stay schematics.
 | `por_bias` | `spice/por_bias.spice` | PMOS with its gate at vss over two NMOS diodes, about 0.60 uA |
 | `por_core` | `spice/por_core.spice` | 10:1 NMOS and PMOS mirrors, four 2.5 pF MIM units, stacked switch, Schmitt trigger; drawn |
 | `por_bod` | `spice/por_bod.spice` | NMOS pair at a current-density ratio of 8 on an rhigh divider tap, rppd R1 and R2, PMOS mirror, second stage, start-up hold, hysteresis by a shorted divider unit |
-| `por_out` | `spice/por_out.spice` | hold latch, clear timer, switch drive `dis` and its supply-following copy `wake`, `por_n = NOR(wake, dis, sch_n)` and buffer |
+| `por_out` | `spice/por_out.spice` | hold latch, clear timer, switch drive `dis` and its supply-following copy `wake`, `por_n = NOR(wake, dis, sch_n)` and buffer, fast-drop term |
 | `por_wires` | `spice/por_wires.spice` | estimated wiring loads of the top level, outside the core |
 | `por` | `spice/por.spice` | top level (vdd, vss, por_n) |
 
@@ -62,33 +66,39 @@ mismatch. `make crossings` gives its row on the schematic.
 
 | Figure | Specification | Reached | Run |
 |---|---|---|---|
-| Reset width, 10 us and 10 ms ramps | 0.3 to 5 ms | 0.80 to 2.05 ms (1.22 and 1.74 ms at tt) | `powerup` |
+| Reset width, 10 us and 10 ms ramps | 0.3 to 5 ms | 0.83 to 2.05 ms (1.23 and 1.74 ms at tt) | `powerup` |
 | Highest `por_n` before release | at most 30 % of vdd | under 0.003 % | `powerup` |
 | Lowest supply from which `por_n` stays under 30 % of vdd | none given | 50 mV, the lowest judged, both ramps, seven corners | `make characterise`, schematic |
-| Highest `por_n` coming back from a 5 us dip to 0 V | at most 30 % of vdd | 35.0 % at slow_cold, under 0.03 % elsewhere (not met, listed) | `dip` |
-| Falling trip, 30 seeds at tt | 0.78 to 1.00 V | 0.873 to 0.902 V | `trip` |
+| Highest `por_n` coming back from 5 us dips to 0 to 0.70 V, 100 ns and 1 us edges | at most 30 % of vdd | at most 0.84 % (slow_cold, 0.2 V, 100 ns edges) | `dip` |
+| Highest `por_n` coming back from a 300 ns drop to 0 V, 100 ns edges | at most 30 % of vdd | at most 0.93 % (slow_cold) | `dip` |
+| Falling trip, 30 seeds at tt | 0.78 to 1.00 V | 0.872 to 0.903 V | `trip` |
 | Falling trip, 30 seeds at slow_hot and fast_cold | 0.78 to 1.00 V | 0.811 to 0.962 V | `trip` |
 | Release, 30 seeds at tt, slow_hot and fast_cold | at most 1.04 V | at most 1.004 V (slow_hot) | `trip` |
-| Hysteresis, 30 seeds at tt, slow_hot and fast_cold | 30 to 120 mV | 35.2 to 42.1 mV | `trip` |
-| Hysteresis of the detector alone | 30 to 120 mV | 34.5 to 42.6 mV | `bod` |
-| Falling trip of the detector alone at five crossings | 0.78 to 1.00 V | 0.808 to 0.969 V | `bod`, `signoff run signoff/por_crossings.toml`, schematic |
+| Hysteresis, 30 seeds at tt, slow_hot and fast_cold | 30 to 120 mV | 35.1 to 42.4 mV | `trip` |
+| Hysteresis of the detector alone | 30 to 120 mV | 34.6 to 42.6 mV | `bod` |
+| Supply at the first fall of `bod_n` on 10 us to 1 ms ramps, detector alone | at least 0.78 V (own row) | at least 0.862 V (fast_cold, 1 ms) | `ramp` |
+| Time `bod_n` is low on 12 to 30 us ramps that stop at 0.75 and 0.80 V, detector alone | none (own row) | 0 ns | `ramp` |
+| Falling trip of the detector alone at five crossings | 0.78 to 1.00 V | 0.808 to 0.968 V | `bod`, `signoff run signoff/por_crossings.toml`, schematic |
 | Falling trip of the detector alone, 30 seeds at ss_bcs_hot, ff_wcs_cold and ff_wcs_hot | 0.78 to 1.00 V | 0.796 to 0.983 V | `bod`, `signoff run signoff/por_crossings.toml`, schematic |
 | Release of the detector alone at five crossings and with their seeds | at most 1.04 V | at most 1.024 V (ss_bcs_hot, seeds) | `bod`, `signoff run signoff/por_crossings.toml`, schematic |
-| Hysteresis of the detector alone at five crossings and with their seeds | 30 to 120 mV | 33.9 to 41.9 mV | `bod`, `signoff run signoff/por_crossings.toml`, schematic |
+| Hysteresis of the detector alone at five crossings and with their seeds | 30 to 120 mV | 34.0 to 41.9 mV | `bod`, `signoff run signoff/por_crossings.toml`, schematic |
 | Falling trip and release at all ten crossings, no mismatch | 0.78 to 1.00 V, at most 1.04 V | 0.808 to 0.969 V, at most 1.009 V | `make crossings`, schematic |
-| Assertion in a 5 us dip to 0.70 V, 10 seeds | at most 5 us | 0.89 to 0.96 us at tt, 0.98 to 1.09 us at slow_cold | `dip` |
-| Width after the dip, 10 seeds | 0.3 to 5 ms | 1.21 to 1.25 ms | `dip`, tt |
+| Assertion in a 5 us dip to 0.70 V, 10 seeds | at most 5 us | 0.86 to 0.98 us at tt, 0.91 to 1.10 us at slow_cold | `dip` |
+| Assertion in 5 us dips to 0, 0.2, 0.3, 0.4, 0.5 and 0.70 V, 100 ns and 1 us edges | at most 5 us | at most 1.28 us (slow_cold, 0.70 V, 100 ns edges); at most 0.44 us for 0.5 V and below | `dip` |
+| Assertion in a 300 ns drop to 0 V, 100 ns edges | at most 5 us | at most 0.036 us (slow_cold) | `dip` |
+| Width after the dip, 10 seeds | 0.3 to 5 ms | 1.20 to 1.25 ms | `dip`, tt |
 | Width after the dip against power-up, 10 seeds | at least 90 % | 99.999 to 100 % | `dip`, tt |
-| Full width after 1 and 5 us dips to 0.70 and 0.76 V | no runt | no runt in 20 runs | `dip`, five corners |
-| Width after a 1 us dip in the middle of the delay | at least 90 % | 100.04 to 100.17 % | `middip` |
-| Lowest `por_n` under 60 mVpp ripple | at least 70 % | 99.50 to 99.73 % | `ripple` |
-| Supply current after release | at most 3 uA | 1.97 uA | `iq`, tt |
+| Full width after 1 and 5 us dips to 0.70 and 0.76 V, after 5 us dips to 0 to 0.70 V with 100 ns and 1 us edges, and after a 300 ns drop to 0 V | no runt | no runt in 85 runs | `dip`, five corners |
+| Width after a 1 us dip in the middle of the delay | at least 90 % | 100.16 to 100.22 % | `middip` |
+| Lowest `por_n` under 60 mVpp ripple | at least 70 % | 99.47 to 99.72 % | `ripple` |
+| Supply current after release | at most 3 uA | 1.98 uA | `iq`, tt |
+| Supply current during the delay, highest 10 us average | at most 3 uA (own row, tt) | 2.38 uA at tt; 1.53 to 3.88 uA at the other corners (printed, over 3 uA at fast_hot and fast_cold) | `iq` |
 | Generator current 20 us after the ramp | at least 90 % | 100 % | `startup` |
-| Core delay, 10 seeds at each corner | 0.3 to 5 ms | 0.939 to 1.150 ms | `core`, `signoff run signoff/por_core.toml` |
-| Core layout | DRC and LVS clean | 0 errors, match, 10,691 um2, 162 fF wiring | `signoff run signoff/por_core.toml` |
-| Model width against the transistors', 10 us ramp | within 15 % | 0.21 to 2.81 % | `model`, model against the extracted core |
-| Failed checks of the model testbench | none | 0 of 20 | `model_tb`, model |
-| Width spread over corners and ramps (stretch) | at most 2 to 1 | 2.56 to 1 | `powerup` |
+| Core delay, 10 seeds at each corner | 0.3 to 5 ms | 1.039 to 1.124 ms | `core`, `signoff run signoff/por_core.toml` |
+| Core layout | DRC and LVS clean | 0 errors, match, 10,707 um2, 170 fF wiring | `signoff run signoff/por_core.toml` |
+| Model width against the transistors', 10 us ramp | within 15 % | 0.07 to 0.88 % | `model`, model against the extracted core |
+| Failed checks of the model testbench | none | 0 of 23 | `model_tb`, model |
+| Width spread over corners and ramps (stretch) | at most 2 to 1 | 2.47 to 1 | `powerup` |
 
 No run stops in ngspice. The configurations set `trtol=0.02`, without
 which runs stopped with "timestep too small" at a regenerative transition:
@@ -97,9 +107,13 @@ about half of them at the default tolerance, and one of 170 at 0.05
 Four planted faults are caught: two on the detector's hysteresis
 (`detector_hysteresis`), the generator's PMOS drawn a tenth as long
 (`reset_width`), and the core's mirror units drawn wider (LVS of
-`por_core`). `signoff/pending` lists what is still open: the own row
-`collapse_asserted`, missed at slow_cold after seven recorded attempts
-(`doc/design_notes.rst`, section 20).
+`por_core`). Every row of `signoff/por.toml` is met. `signoff/pending`
+lists what is still open, all of it not built yet: the drawn detector,
+generator, output logic and top level with their own configurations, and
+the brown-out trim (plan, section 10). The supply current during the
+delay is printed at the four corners other than tt and is over 3 uA at
+fast_hot and fast_cold, where the specification gives no figure
+(`doc/datasheet.rst`, section 11).
 
 ## 3. Sign-off
 
