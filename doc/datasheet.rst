@@ -762,16 +762,17 @@ with ``layout/plot.py``. ``make plots`` installs matplotlib into
 this file. The table below lists the targets that made the figures of this
 datasheet.
 
-==========================================  =====================================  =====================
-Target or command                           Figures                                Netlist
-==========================================  =====================================  =====================
-``signoff run signoff/por.toml``            section 6 rows named by bench          extracted core
-``signoff run signoff/por_core.toml``       core delay, DRC, LVS, area             extracted core
-``signoff run signoff/por_crossings.toml``  detector at five crossings             schematic
-``make crossings``                          section 7 table, ten crossings         schematic
-``make characterise``                       section 8, hysteresis and dip figures  schematic
-``make characterise``, ``iq``               supply current at five corners         extracted core
-``signoff sim signoff/por.toml powerup``    power-up and width figures             extracted core
-``signoff sim signoff/por.toml model``      model width against the transistors    model, extracted core
-``make model-records``                      section 9                              model
-==========================================  =====================================  =====================
+==========================================  ============================================  =====================
+Target or command                           Figures                                       Netlist
+==========================================  ============================================  =====================
+``signoff run signoff/por.toml``            section 6 rows named by bench                 extracted core
+``signoff run signoff/por_core.toml``       core delay, DRC, LVS, area                    extracted core
+``signoff run signoff/por_crossings.toml``  detector at five crossings                    schematic
+``make crossings``                          section 7 table, ten crossings                schematic
+``make characterise``                       section 8, hysteresis and dip figures         schematic
+``make characterise``, ``iq``               supply current at five corners, earlier       extracted core
+``signoff sim signoff/por.toml powerup``    power-up and width figures                    extracted core
+``signoff sim signoff/por.toml model``      model width against the transistors           model, extracted core
+``make model-records``                      section 9                                     model
+copies of the ``dip`` and ``ripple`` decks  section 5.2, droops and ripple near the trip  extracted core
+==========================================  ============================================  =====================
