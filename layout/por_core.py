@@ -96,16 +96,22 @@ def label(name, x, y):
 # Series devices on one active strip
 # ------------------------------------------------------------------------------
 
+def gate_spans(left, lengths):
+    """Gate spans from left, one diffusion share apart; and the last gate's end."""
+    spans = []
+    for length in lengths:
+        spans.append((left, left + length))
+        left += length + SHARED
+    return spans, left - SHARED
+
+
 def strip(x, y, width, lengths, tapped):
     """Active strip from (x, y) with gates of the given lengths, left to right.
 
     Contacts and a Metal1 pad go on the diffusions listed in tapped (0 is the
     left end). Returns the diffusion centres and the gate spans."""
-    spans, left = [], x + END
-    for length in lengths:
-        spans.append((left, left + length))
-        left += length + SHARED
-    right = left - SHARED + END
+    spans, right = gate_spans(x + END, lengths)
+    right += END
     box("activ", x, y, right, y + width)
     centres = [x + 0.15] + [high + SHARED / 2 for _, high in spans[:-1]] + [right - 0.15]
     for index in tapped:
@@ -125,11 +131,8 @@ def narrow(x, y, lengths):
 
     The ends are widened to hold a contact. Returns the end centres and the
     gate spans."""
-    spans, left = [], x + NARROW_END
-    for length in lengths:
-        spans.append((left, left + length))
-        left += length + SHARED
-    right = left - SHARED + NARROW_END
+    spans, right = gate_spans(x + NARROW_END, lengths)
+    right += NARROW_END
     box("activ", x, y, right, y + NARROW_W)
     ends = [x + 0.15, right - 0.15]
     for centre in ends:
