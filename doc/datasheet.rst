@@ -128,10 +128,10 @@ A supply below the falling trip raises ``bod_n``, which sets the latch and
 asserts ``por_n`` at once. The latch stays set until the supply has
 recovered and the capacitor has been empty for the clear time, so every dip
 that the detector sees restarts the full width. The detector alone carries
-the hysteresis (figure below). With 100 ns edges, ``bod_n`` also rose as the
-supply returned from short dips at the fast corners, as it does on a fast
-power-up ramp, so even the shortest dip tried there restarted the width
-(section 8.3).
+the hysteresis (figure below). At the fast corners the fall to 0.70 V from
+1.32 V also sets off the fast-drop term below, with 100 ns and 1 us
+edges, so even the shortest dip tried there restarted the width (section
+8.3).
 
 A supply that falls faster than the detector can follow, or below the
 0.45 V or so where the detector's stages lose their gain, is caught by the
@@ -205,9 +205,8 @@ extracted by Magic. The trip rows give the 3-sigma bounds about the mean
 of 30 mismatch samples, the dip and core rows the range of their 10
 samples, and the typical value is their mean at tt. The other rows give
 the range over the five corners of the table in section 7 without
-mismatch. Rows from ``make characterise`` have no mismatch, name their
-netlist, and come from the circuit before the changes of the design
-notes, sections 21 to 23 (section 8).
+mismatch. Rows from ``make characterise`` have no mismatch and name
+their netlist (section 8).
 
 .. list-table::
    :header-rows: 1
@@ -315,21 +314,23 @@ notes, sections 21 to 23 (section 8).
      - ``dip``
      - extracted core
    * - Detector response, 100 mV overdrive
-     - 1.09
-     - 1.57
-     - 2.13
+     - 1.11
+     - 1.56
+     - 2.12
      - us
-     - from the supply falling through the trip to ``por_n`` asserted,
-       100 ns edge, five corners
+     - from the supply falling through the trip to ``bod_n`` rising, 100
+       ns edge, five corners; ``por_n`` follows, or the fast-drop term
+       asserts it first (section 8.2)
      - ``make characterise``
      - schematic
    * - Shortest dip to 0.70 V that restarts the full width
-     - 0.47
-     - 0.67
-     - 0.69
+     - 0.26
+     - 0.32
+     - 0.46
      - us
-     - time below 0.78 V, 1 us edges, five corners; 1.31 us at ff MOS with
-       wcs passives and 0 C
+     - time below 0.78 V, 1 us edges, five corners; at the fast corners
+       and ff MOS with wcs passives the shortest probe, 1 ns of flat
+       bottom, restarts
      - ``make characterise``
      - schematic
    * - Highest ``por_n`` coming back from a dip
@@ -345,10 +346,10 @@ notes, sections 21 to 23 (section 8).
    * - Assertion after a dip that only touches 0 V
      -
      -
-     - 83
+     - 0
      - ns
-     - ``por_n`` above half the supply after the supply has passed 0.5 V,
-       1 ns at 0 V, 100 ns and 1 us edges, seven corners
+     - ``por_n`` above half the supply after the supply has passed 0.5
+       V, 1 ns at 0 V, 100 ns and 1 us edges, seven corners
      - ``make characterise``
      - schematic
    * - Width after a 5 us dip to 0.70 V
@@ -481,9 +482,9 @@ Leakage into vcap, share of charge current  0.17 to 3.31 %                  ``ma
 ==========================================  ==============  ==============  ===============================================
 
 The lowest trip sits at ff MOS with wcs passives (0.808 V at 0 C), where a
-dip to 0.70 V has only about 0.11 V of overdrive. Section 8 gives the
-detector's response and the shortest restarting dips at those two crossings
-too.
+dip to 0.70 V has only about 0.11 V of overdrive for the detector. Section
+8 gives the detector's response and the shortest restarting dips at those
+two crossings too, where the fast-drop term catches the dip first.
 
 8. Characterisation
 -------------------
@@ -494,21 +495,17 @@ too.
 and ``summary.txt`` (the worst row of each) under ``build/datasheet``. It
 also runs the sign-off's ``iq`` bench at all five corners with the
 extracted core (``signoff sim signoff/por.toml iq``, log in
-``build/datasheet/iq.log``), which gave the supply current rows of
-section 6 before the sign-off run printed them at every corner. Every other run is the whole reset on
-the schematic (the core as ``spice/por_core.spice``, not extracted), with
-no mismatch, one ngspice thread a run and at most three runs at once,
-in a folder made from the corner files of ``make blocks``. The runs cover
-the five corners and the crossings ff_wcs_cold and ff_wcs_hot, where the
-trip is lowest. The searches run by count, never by time. The figures
-below are from the last run of the target, which was made on the circuit
-before the fast-drop term of ``por_out``, the new start-up hold sink of
-``por_bod`` and the new trigger of ``por_core`` (design notes, sections 21
-to 23), and was not run again since. The fast-drop term changes the
-figures of dips that fall fast below about 0.5 V, such as section 8.3's
-dips that only touch 0 V, which were not run again. The new trigger moves
-the widths of section 8.4 by up to 12 % at fast_hot. The supply current rows no longer come from this target but
-from the sign-off run.
+``build/datasheet/iq.log``), which gave the supply current rows of section
+6 before the sign-off run printed them at every corner. Every other run is
+the whole reset on the schematic (the core as ``spice/por_core.spice``,
+not extracted), with no mismatch and one ngspice thread a run, in a folder
+made from the corner files of ``make blocks``. The runs cover the five
+corners and the crossings ff_wcs_cold and ff_wcs_hot, where the trip is
+lowest. The searches run by count, never by time. The figures below are
+from the last run of the tables, on the circuit as committed beside this
+file, made with ``bench/datasheet/characterise.py --jobs 8 loop response
+hold dips widths`` (the target runs three at once). The supply current
+rows of section 6 come from the sign-off run, not from this target.
 
 8.1 Lowest supply from which por_n is held low
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -520,17 +517,17 @@ a supply of 0.6 V. The power-up row of section 6 covers the range from
 0.5 V to release. Below 50 mV nothing is judged. The table below gives the
 results.
 
-===========  ==========================  =============  ==========================  =============
-Corner       Held from, 10 us ramp (V)   Highest (%)    Held from, 10 ms ramp (V)   Highest (%)
-===========  ==========================  =============  ==========================  =============
-tt           below 0.05                  7.2            below 0.05                  5.0
-slow_cold    below 0.05                  6.4            below 0.05                  7.6
-fast_hot     below 0.05                  12.9           below 0.05                  20.6
-slow_hot     below 0.05                  6.6            below 0.05                  5.6
-fast_cold    below 0.05                  8.5            below 0.05                  7.4
-ff_wcs_cold  below 0.05                  7.2            below 0.05                  7.2
-ff_wcs_hot   below 0.05                  11.7           below 0.05                  20.2
-===========  ==========================  =============  ==========================  =============
+===========  =========================  ===========  =========================  ===========
+Corner       Held from, 10 us ramp (V)  Highest (%)  Held from, 10 ms ramp (V)  Highest (%)
+===========  =========================  ===========  =========================  ===========
+tt           below 0.05                 7.2          below 0.05                 4.8
+slow_cold    below 0.05                 6.4          below 0.05                 7.5
+fast_hot     below 0.05                 12.8         below 0.05                 19.0
+slow_hot     below 0.05                 6.6          below 0.05                 5.4
+fast_cold    below 0.05                 8.5          below 0.05                 7.2
+ff_wcs_cold  below 0.05                 7.3          below 0.05                 6.9
+ff_wcs_hot   below 0.05                 11.6         below 0.05                 18.6
+===========  =========================  ===========  =========================  ===========
 
 The highest share is the largest ratio of ``por_n`` to the supply up to
 0.6 V, counted from 50 mV, and it is reached at 50 mV at every corner.
@@ -549,26 +546,33 @@ The ``response`` runs power up on the 10 us ramp and wait for release. At
 2.5 ms the supply falls in 100 ns to the corner's own falling trip less the
 overdrive, and stays there for 100 us. The trip is the one from the ``loop``
 run at the same corner (2 ms ramps, whole reset). The delay is counted from
-the supply crossing the trip to ``por_n`` falling through half the supply.
-``bod_n`` rises 2 to 14 ns earlier. The table below gives the delay in us.
+the supply crossing the trip to ``bod_n`` rising through half the supply.
+The table below gives the detector's delay in us.
 
 ===========  ========  =====  =====  =====  ======  ======  ======
 Corner       Trip (V)  10 mV  20 mV  50 mV  100 mV  200 mV  300 mV
 ===========  ========  =====  =====  =====  ======  ======  ======
-tt           0.887     2.37   2.23   1.91   1.57    1.28    1.54
-slow_cold    0.948     4.10   3.60   2.78   2.13    1.49    1.39
-fast_hot     0.831     1.41   1.36   1.23   1.09    1.13    1.40
-slow_hot     0.946     3.38   3.00   2.34   1.77    1.25    1.38
-fast_cold    0.825     1.71   1.64   1.47   1.29    1.23    1.48
-ff_wcs_cold  0.808     2.57   2.46   2.20   1.92    1.87    2.27
-ff_wcs_hot   0.810     2.11   2.03   1.83   1.67    1.76    2.19
+tt           0.887     2.37   2.23   1.91   1.56    1.27    1.52
+slow_cold    0.948     4.09   3.59   2.78   2.12    1.47    1.35
+fast_hot     0.831     1.43   1.37   1.24   1.11    1.14    1.41
+slow_hot     0.946     3.38   3.00   2.33   1.77    1.23    1.36
+fast_cold    0.825     1.71   1.64   1.47   1.28    1.22    1.47
+ff_wcs_cold  0.808     2.57   2.46   2.20   1.92    1.86    2.26
+ff_wcs_hot   0.810     2.13   2.04   1.85   1.68    1.77    2.20
 ===========  ========  =====  =====  =====  ======  ======  ======
 
-The response is fastest at 100 to 200 mV of overdrive. At 300 mV the supply
-is down to 0.51 to 0.65 V and the response is slower again. Every
-overdrive was answered within the 100 us. At ff MOS with wcs passives a
-dip to 0.70 V is about 110 mV below the trip and needs about 1.9 us
-(section 11).
+The detector is fastest at 100 to 200 mV of overdrive. At 300 mV the
+supply is down to 0.51 to 0.65 V and it is slower again. Every overdrive
+was answered within the 100 us. ``por_n`` follows ``bod_n`` within 3 to
+19 ns, except where the fast-drop term asserts it first. The 100 ns fall of
+about 0.5 V from 1.32 V sets it off at fast_hot, fast_cold and
+ff_wcs_cold, where ``por_n`` falls 2 to 11 ns after the trip crossing at
+every overdrive, and at ff_wcs_hot, where it fell before the supply
+reached the trip at 10 to 100 mV and within 2 ns at 200 and 300 mV. At
+tt it acts at 200 and 300 mV (0.05 and 0.04 us), and at slow_hot at
+300 mV (0.21 us). At ff MOS with wcs passives a dip to 0.70 V is about
+110 mV below the trip and would need about 1.9 us of the detector, but
+the fall from 1.32 V sets off the fast-drop term first (section 8.3).
 
 8.3 Shortest dip that restarts the full width
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -586,42 +590,35 @@ probes, and no probe restarted only part of the width.
 
 The table below gives the shortest flat bottom of a dip to 0.70 V and the
 time below 0.78 V that it makes with its edges. A shorter dip was ignored,
-with ``por_n`` high throughout.
+with ``por_n`` high throughout. Where the shortest probe (1 ns of flat
+bottom) already restarts, the fast-drop term has acted on the falling edge
+(section 5.2), and the time below 0.78 V is that of the edges alone.
 
 ===========  ==================  ============  ================  ============
 Corner       Flat, 100 ns edges  Below 0.78 V  Flat, 1 us edges  Below 0.78 V
 ===========  ==================  ============  ================  ============
-tt           0.04 us             0.07 us       0.35 us           0.67 us
-slow_cold    0.72 us             0.77 us       0.18 us           0.60 us
-fast_hot     1 ns or less        0.03 us       0.22 us           0.47 us
-slow_hot     0.14 us             0.18 us       0.06 us           0.48 us
-fast_cold    1 ns or less        0.03 us       0.43 us           0.69 us
-ff_wcs_cold  1 ns or less        0.03 us       1.05 us           1.31 us
-ff_wcs_hot   1 ns or less        0.03 us       0.72 us           0.98 us
+tt           0.02 us             0.05 us       1 ns or less      0.32 us
+slow_cold    0.74 us             0.79 us       0.04 us           0.46 us
+fast_hot     1 ns or less        0.03 us       1 ns or less      0.26 us
+slow_hot     0.53 us             0.57 us       1 ns or less      0.42 us
+fast_cold    1 ns or less        0.03 us       1 ns or less      0.26 us
+ff_wcs_cold  1 ns or less        0.03 us       1 ns or less      0.26 us
+ff_wcs_hot   1 ns or less        0.03 us       1 ns or less      0.26 us
 ===========  ==================  ============  ================  ============
+
+Before the fast-drop term, a dip to 0.70 V with 1 us edges had to stay
+0.47 to 0.69 us below 0.78 V at the five corners, and 1.31 us at
+ff_wcs_cold, so a 1 us dip was not caught there. The term now catches
+it at the fast corners and crossings, and the slow corners are set by
+the detector as before.
 
 Every dip to 0 V restarted the full width at every corner with either edge,
 down to the shortest probe (1 ns of flat bottom, 0.12 to 0.15 us below
-0.78 V with 100 ns edges and 1.18 to 1.45 us with 1 us edges). Such a dip
-is shorter than the detector's response, so ``por_n`` follows the supply
-down without being asserted and keeps part of its charge through the
-bottom. On the way back it stays above half the supply for a short time
-after the supply has passed 0.5 V, and is then asserted for the full
-width. The table below gives that time for the 1 ns bottom. With 5 us at
-0 V it does not occur, and ``por_n`` stays under 35 % of the supply
-(section 6).
-
-===========  ===============  =============
-Corner       100 ns edges     1 us edges
-===========  ===============  =============
-tt           11 ns            none
-slow_cold    22 ns            83 ns
-fast_hot     4 ns             none
-slow_hot     16 ns            30 ns
-fast_cold    7 ns             none
-ff_wcs_cold  7 ns             none
-ff_wcs_hot   4 ns             none
-===========  ===============  =============
+0.78 V with 100 ns edges and 1.18 to 1.45 us with 1 us edges). ``por_n``
+no longer follows the supply above half of it on the way back at any
+corner: before the fast-drop term it did so for up to 22 ns with 100 ns
+edges and 83 ns with 1 us edges, at slow_cold, because the dip was
+shorter than the detector's response.
 
 8.4 Width against supply and temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -633,20 +630,21 @@ below gives the reset width in ms.
 =====  ====  ======  ======  ======
 Ramp   Temp  1.08 V  1.20 V  1.32 V
 =====  ====  ======  ======  ======
-10 us  0 C   1.417   1.183   1.019
-10 us  27 C  1.448   1.220   1.058
-10 us  70 C  1.459   1.251   1.098
-10 ms  0 C   1.699   1.712   1.695
-10 ms  27 C  1.717   1.735   1.719
-10 ms  70 C  1.710   1.734   1.721
+10 us  0 C   1.376   1.166   1.019
+10 us  27 C  1.432   1.226   1.079
+10 us  70 C  1.496   1.303   1.161
+10 ms  0 C   1.659   1.675   1.662
+10 ms  27 C  1.702   1.729   1.717
+10 ms  70 C  1.748   1.789   1.779
 =====  ====  ======  ======  ======
 
-On the 10 us ramp the width falls by 25 to 28 % from 1.08 to 1.32 V, so
+On the 10 us ramp the width falls by 22 to 26 % from 1.08 to 1.32 V, so
 the charging current grows faster with the supply than the trigger's
 threshold, which is a fixed share of it (design notes, section 1). The
-temperature moves the width by at most 8 %. On the 10 ms ramp the supply
-is still rising through most of the delay, and the width stays within
-1.695 to 1.735 ms over the whole range.
+temperature moves the width by at most 14 %, against 8 % with the old
+trigger (design notes, section 23). On the 10 ms ramp the supply is still rising through
+most of the delay, and the width stays within 1.659 to 1.789 ms over the
+whole range.
 
 .. figure:: plot_width.png
 
@@ -736,14 +734,6 @@ limit's own conditions.
   (0.830 ms at fast_cold on the 10 us ramp, 2.05 ms at slow_hot on the
   10 ms ramp), against the specification's stretch row of at most 2 to 1
   (``powerup``, extracted core). The stretch row gates nothing.
-- At ff MOS with wcs passives and 0 C, a dip to 0.70 V with 1 us edges is
-  caught only once it stays 1.31 us below 0.78 V, so a 1 us dip (the
-  shorter length of the own row ``dip_no_runt``) is not caught. The trip
-  there is 0.81 V, the dip has about 0.11 V of overdrive, and the detector
-  needs 1.92 us at 100 mV (sections 8.2 and 8.3, before the changes of the
-  design notes, sections 21 to 23). At 70 C the dip is caught from
-  0.98 us. A 5 us dip asserts after 1.57 us at 0 C (design notes, section
-  16). No configuration row runs dips at the crossings.
 - The supply current after release is 3.28 uA at fast_hot and 2.82 uA at
   fast_cold, and its highest 10 us average during the delay is 3.88 and
   3.50 uA there (``iq``, extracted core; own row ``delay_current`` judges

@@ -192,10 +192,12 @@ run.
        version asserted after 5.65 us (design notes, section 16)
      - own row ``dip_assert_slow_tap``, 10 seeds at slow_cold, where
        rhigh is at wcs; locked ``dip`` rows with 10 seeds at tt
-     - closed: 0.98 to 1.08 us at slow_cold and 0.89 to 0.96 us at tt;
-       quiescent current 2.09 uA. A 1 us dip to 0.70 V at ff MOS with wcs
-       passives, 0.11 V below the trip there, is not caught (section 16);
-       no row runs dips at the crossings
+     - closed: 0.91 to 1.10 us at slow_cold and 0.86 to 0.98 us at tt;
+       quiescent current 1.98 uA. A 1 us dip to 0.70 V at ff MOS with wcs
+       passives, 0.11 V below the trip there, was not caught by the
+       detector (section 16); the fast-drop term of row 17 now catches it
+       (``make characterise``, ``dips``, schematic), and no row runs dips
+       at the crossings
    * - 16
      - The hysteresis unit was sized for a gain that the new cell does not
        have (plan's review, 8.4)
