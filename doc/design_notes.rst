@@ -686,7 +686,11 @@ against the buffer at that supply (copies of the ``dip`` deck, schematic
 blocks, extracted core). The ripple bench, with its centre moved to 45
 and 60 mV above each corner's falling trip (``signoff sim
 signoff/por.toml ripple --at centre=...``), left ``por_n`` at 99.3 % of
-the supply or above at the five corners.
+the supply or above at the five corners. On the ``trip`` bench's slow
+fall (0.41 V/ms) ``drop`` stayed under 0.07 V at tt and fast_hot, and
+``por_n`` fell with ``bod_n`` at 0.886 and 0.831 V (a copy of the deck
+that also writes ``por_n`` and ``drop``, schematic blocks, extracted
+core).
 
 22. Start-up hold released before the comparator settled
 --------------------------------------------------------
