@@ -9,7 +9,6 @@ ripple, iq or startup.  A relative FILE is taken in $SIGNOFF_DIR when that is se
 Exits non-zero on a missing, garbled or incomplete waveform.
 """
 
-import bisect
 import os
 import re
 import sys
@@ -267,22 +266,9 @@ def peak_average(time, signal, start, stop, span):
     little low."""
     if stop - start < span or time[0] > start or time[-1] < stop:
         raise MeasureError(f"no {span:g} s window between {start:g} and {stop:g} s in the waveform")
-
-    # running trapezoid integral, and its value at any moment
-    area = [0.0]
-    for index in range(1, len(time)):
-        area.append(area[-1] + 0.5 * (signal[index - 1] + signal[index]) * (time[index] - time[index - 1]))
-
-    def integral(moment):
-        index = max(1, bisect.bisect_left(time, moment))
-        step = moment - time[index - 1]
-        span_here = time[index] - time[index - 1]
-        slope = 0.0 if span_here == 0 else (signal[index] - signal[index - 1]) / span_here
-        return area[index - 1] + step * (signal[index - 1] + 0.5 * slope * step)
-
     lefts = [start, stop - span] + [moment - shift for moment in time for shift in (0.0, span)
                                     if start <= moment - shift <= stop - span]
-    return max(integral(left + span) - integral(left) for left in lefts) / span
+    return max(average(time, signal, left, left + span) for left in lefts)
 
 
 def iq(data):

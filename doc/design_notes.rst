@@ -783,3 +783,20 @@ signoff/por_core.toml``: DRC 0, LVS match, 10,707 um2, the planted
 mirror fault caught). At fast_hot and fast_cold the figure is 3.88 and
 3.50 uA in the sign-off run, where the current after release alone is
 already 3.28 and 2.82 uA, so the delay adds about 0.6 uA there.
+
+24. Sign-off runs stopped by a comment and by a fast assertion
+--------------------------------------------------------------
+
+The first CI run with the changes above ended in ``SIGNOFF FAIL``: the
+planted fault ``bias_length`` did not apply, because its patch carries
+the comment line above the generator's PMOS as context, and that comment
+had been edited (0.6 to 0.60 uA). The comment was put back, since 0.6 uA
+already matched the generator's 0.604 uA, and the patch applies again;
+the fault is caught in the next run. A comment edit near a planted
+fault's hunk must be checked with ``git apply --check`` on its patch.
+
+Before that, ``signoff sim signoff/por.toml dip --corner fast_hot`` left
+the own row ``short_drop_assert`` unmeasured: its ``assert_us`` of
+0.00175 us looked to the tool like a figure printed in the wrong unit.
+The fast-drop term does assert within 2 ns there, so the ``dip`` bench
+lists ``assert_us`` under ``as_printed``, and the limit is unchanged.

@@ -139,47 +139,25 @@ module tb_por;
               $sformatf("reset held released after the %g s ramp", ramp));
     endtask
 
-    // dip below the trip: asserted within the dip, full width on recovery
+    // dip below the trip: asserted within the dip, by the time the supply
+    // is back above the floor (or above 0.5 V for a deeper dip), and the
+    // full width from the release level on recovery
     task automatic dip_after_release(input real length, input real low);
-        real slew, bottom, t_below, t_end, width;
+        real slew, bottom, back, t_below, t_back, t_end, width;
         integer rises_before, falls_before;
         slew   = 1e-6;
         bottom = length - 2.0 * slew * 0.08 / (1.2 - low);
+        back   = (low + 0.08 > 0.5) ? low + 0.08 : 0.5;
         rises_before = rises;
         falls_before = falls;
-        slope_cross(low, slew, low + 0.08);
+        slope_cross(low, slew, 0.78);
         t_below = t_cross;
         #(bottom * 1e9);
-        slope_cross(1.2, slew, low + 0.08);
-        t_end = t_cross;
-        check(falls == falls_before + 1 && t_fall >= t_below && t_fall <= t_end,
-              $sformatf("reset asserted within the %g s dip", length));
-        wait (rises > rises_before || now_s() > t_end + 10e-3);
-        width = t_rise - t_end;
-        check(rises == rises_before + 1 && width >= WIDTH_MIN && width <= WIDTH_MAX
-              && width >= 0.9 * width_full,
-              $sformatf("full width %0.4f ms after the %g s dip", width * 1e3, length));
-        #3_000_000;
-        check(rises == rises_before + 1 && falls == falls_before + 1,
-              "one reset after the dip");
-    endtask
-
-    // deep dip: asserted before the supply is back up through 0.5 V, and
-    // held there, full width on recovery
-    task automatic deep_dip_after_release(input real length, input real low);
-        real slew, bottom, t_up, t_end, width;
-        integer rises_before, falls_before;
-        slew   = 1e-6;
-        bottom = length - 2.0 * slew * 0.08 / (1.2 - low);
-        rises_before = rises;
-        falls_before = falls;
-        slope_cross(low, slew, 0.5);
-        #(bottom * 1e9);
-        slope_cross(0.5, slew * (0.5 - low) / (1.2 - low), 0.5);
-        t_up = now_s();
-        check(falls == falls_before + 1 && t_fall <= t_up && por_n === 1'b0,
-              $sformatf("reset asserted from 0.5 V in the %g s dip to %g V", length, low));
-        slope_cross(1.2, slew * 0.7 / (1.2 - low), release_level);
+        slope_cross(back, slew * (back - low) / (1.2 - low), back);
+        t_back = now_s();
+        check(falls == falls_before + 1 && t_fall >= t_below && t_fall <= t_back && por_n === 1'b0,
+              $sformatf("reset asserted within the %g s dip to %g V", length, low));
+        slope_cross(1.2, slew * (1.2 - back) / (1.2 - low), release_level);
         t_end = t_cross;
         wait (rises > rises_before || now_s() > t_end + 10e-3);
         width = t_rise - t_end;
@@ -188,7 +166,7 @@ module tb_por;
               $sformatf("full width %0.4f ms after the dip to %g V", width * 1e3, low));
         #3_000_000;
         check(rises == rises_before + 1 && falls == falls_before + 1,
-              "one reset after the deep dip");
+              "one reset after the dip");
     endtask
 
     // dip early in the power-up delay: the full width counts from its end
@@ -240,7 +218,7 @@ module tb_por;
         power_up(10e-6, 1.2, width_full);
         $display("width_10us_ms = %.6g", width_full * 1e3);
         dip_after_release(5e-6, 0.70);
-        deep_dip_after_release(5e-6, 0.3);
+        dip_after_release(5e-6, 0.3);
 
         power_up(10e-3, 1.2, width);
         $display("width_10ms_ms = %.6g", width * 1e3);

@@ -113,26 +113,26 @@ class Trip(unittest.TestCase):
 
 
 class Dip(unittest.TestCase):
-    def case(self, second_release, glitch=False, bumps=()):
+    def case(self, second_release, glitch=False, bumps=(), low=0.7, fall=3.002e-3):
         def supply(t):
-            return piecewise([(0, 0), (10e-6, 1.2), (3e-3, 1.2), (3.001e-3, 0.7),
-                              (3.005e-3, 0.7), (3.006e-3, 1.2), (1, 1.2)], t)
+            return piecewise([(0, 0), (10e-6, 1.2), (3e-3, 1.2), (3.001e-3, low),
+                              (3.005e-3, low), (3.006e-3, 1.2), (1, 1.2)], t)
 
         def bod(t):
             return supply(t) if t < 8e-6 or 3.0012e-3 <= t < 3.0058e-3 else 0.0
 
         def por(t):
-            low = t < 1.208e-3 or 3.002e-3 <= t < second_release
+            asserted = t < 1.208e-3 or fall <= t < second_release
             if glitch and 3.0024e-3 <= t < 3.0028e-3:
-                low = False
+                asserted = False
             # part-way levels of por_n after the supply is back above 0.78 V
             for start, share in bumps:
                 if start <= t < start + 0.4e-6:
                     return share * supply(t)
-            return 0.0 if low else supply(t)
+            return 0.0 if asserted else supply(t)
 
         data = table(0.2e-6, 5e-3, vdd=supply, bod_n=bod, por_n=por)
-        data["v(level)"] = [0.7] * len(data["time"])
+        data["v(level)"] = [low] * len(data["time"])
         return data
 
     def test_full_restart(self):
@@ -170,20 +170,9 @@ class Dip(unittest.TestCase):
 
     def test_deep_dip_counts_from_078(self):
         # 1.2 V to 0.3 V in 1 us from 3 ms: below 0.78 V at 3.000467 ms,
-        # below the floor of 0.38 V only at 3.000911 ms
-        def supply(t):
-            return piecewise([(0, 0), (10e-6, 1.2), (3e-3, 1.2), (3.001e-3, 0.3),
-                              (3.005e-3, 0.3), (3.006e-3, 1.2), (1, 1.2)], t)
-
-        def bod(t):
-            return supply(t) if t < 8e-6 or 3.0058e-3 <= t < 3.0059e-3 else 0.0
-
-        def por(t):
-            return 0.0 if t < 1.208e-3 or 3.0012e-3 <= t < 4.2059e-3 else supply(t)
-
-        data = table(0.2e-6, 5e-3, vdd=supply, bod_n=bod, por_n=por)
-        data["v(level)"] = [0.3] * len(data["time"])
-        figures = measure.dip(data)
+        # below the floor of 0.38 V only at 3.000911 ms; por_n steps low
+        # between the samples at 3.0010 and 3.0012 ms
+        figures = measure.dip(self.case(second_release=4.2058e-3, low=0.3, fall=3.0012e-3))
         self.assertAlmostEqual(figures["assert_us"], 0.633, delta=0.1)
 
     def test_width_from_supply_when_detector_stays_low(self):
