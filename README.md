@@ -76,8 +76,8 @@ mismatch. `make crossings` gives its row on the schematic.
 | Release, 30 seeds at tt, slow_hot and fast_cold | at most 1.04 V | at most 1.004 V (slow_hot) | `trip` |
 | Hysteresis, 30 seeds at tt, slow_hot and fast_cold | 30 to 120 mV | 35.1 to 42.4 mV | `trip` |
 | Hysteresis of the detector alone | 30 to 120 mV | 34.6 to 42.6 mV | `bod` |
-| Supply at the first fall of `bod_n` on 10 us to 1 ms ramps, detector alone | at least 0.78 V (own row) | at least 0.862 V (fast_cold, 1 ms) | `ramp` |
-| Time `bod_n` is low on 12 to 30 us ramps that stop at 0.75 and 0.80 V, detector alone | none (own row) | 0 ns | `ramp` |
+| Supply at the first fall of `bod_n` on 10 us to 1 ms ramps, detector alone | at least 0.78 V (own row) | at least 0.862 V (fast_cold, 1 ms) | `ramp`, schematic |
+| Time `bod_n` is low on 12 to 30 us ramps that stop at 0.75 and 0.80 V, detector alone | none (own row) | 0 ns | `ramp`, schematic |
 | Falling trip of the detector alone at five crossings | 0.78 to 1.00 V | 0.808 to 0.968 V | `bod`, `signoff run signoff/por_crossings.toml`, schematic |
 | Falling trip of the detector alone, 30 seeds at ss_bcs_hot, ff_wcs_cold and ff_wcs_hot | 0.78 to 1.00 V | 0.796 to 0.983 V | `bod`, `signoff run signoff/por_crossings.toml`, schematic |
 | Release of the detector alone at five crossings and with their seeds | at most 1.04 V | at most 1.024 V (ss_bcs_hot, seeds) | `bod`, `signoff run signoff/por_crossings.toml`, schematic |
