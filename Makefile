@@ -48,21 +48,27 @@ signoff:
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS); done
 
 # ------------------------------------------------------------------------------
-# Drawn core, its own rule checks and its picture
+# Drawn blocks and top level, their own rule checks and the picture
 # ------------------------------------------------------------------------------
 
-CORE_GDS := build/gds/por_core.gds
+LAYOUT_SCRIPTS := $(filter-out layout/rules.py layout/plot.py,$(wildcard layout/*.py))
+GDS            := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUT_SCRIPTS))
+CORE_GDS       := build/gds/por_core.gds
+BLOCK_GDS      := $(filter-out build/gds/por.gds,$(GDS))
 
 .PHONY: layout rules
 
-layout: $(CORE_GDS)
+layout: $(GDS)
 
-$(CORE_GDS): layout/por_core.py
+build/gds/%.gds: layout/%.py
 	mkdir -p $(@D)
-	$(PYTHON) layout/por_core.py $@
+	$(PYTHON) $< $@
 
-rules: $(CORE_GDS)
-	$(PYTHON) layout/rules.py $(CORE_GDS)
+# the top level reads the drawn blocks
+build/gds/por.gds: $(BLOCK_GDS)
+
+rules: $(GDS)
+	set -e; for gds in $(GDS); do $(PYTHON) layout/rules.py $$gds; done
 
 signoff: layout rules
 
