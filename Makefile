@@ -43,9 +43,16 @@ unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+OTHERS  := $(filter-out signoff/por.toml,$(CONFIGS))
 
+# The whole reset's runs take most of the time, so the other configurations
+# run beside them on two more workers; its own output follows theirs.
 signoff:
-	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS); done
+	mkdir -p build
+	status=0; \
+	$(SIGNOFF) run signoff/por.toml -j $(JOBS) > build/signoff_por.log 2>&1 & whole=$$!; \
+	for config in $(OTHERS); do $(SIGNOFF) run $$config -j 2 || status=1; done; \
+	wait $$whole || status=1; cat build/signoff_por.log; exit $$status
 
 # ------------------------------------------------------------------------------
 # Drawn blocks and top level, their own rule checks and the picture

@@ -4,7 +4,7 @@
 # ==============================================================================
 """Reads the table that a bench deck writes with wrdata and prints figures.
 
-Usage: measure.py BENCH FILE, where BENCH is powerup, trip, dip, middip,
+Usage: measure.py BENCH FILE, where BENCH is powerup, trip, dip, dips, middip,
 ripple, iq or startup.  A relative FILE is taken in $SIGNOFF_DIR when that is set.
 Exits non-zero on a missing, garbled or incomplete waveform.
 """
@@ -175,21 +175,23 @@ def trip(data):
     return {"falling_v": falling, "release_v": release, "hysteresis_mv": 1e3 * (release - falling)}
 
 
-def dip(data):
+def judge_dip(data, released, floor, end=None):
+    """Figures of one dip that begins after released, with the reset high.
+
+    Pulses of por_n that fall at end or later belong to the next dip."""
     time = data["time"]
     level, por = halves(data, "v(por_n)")
     _, bod = halves(data, "v(bod_n)")
     supply = data["v(vdd)"]
-    floor = data["v(level)"][0] + 0.08
+    stop = time[-1] if end is None else end
 
-    first_fall = first(crossings(time, bod, level, "fall", supply_up(data)), "power-up fall of bod_n")
-    first_release = first(crossings(time, por, level, "rise", first_fall), "power-up release")
-    first_width = first_release - first_fall
-
-    below = first(crossings(time, supply, [floor] * len(time), "fall", first_release), "supply dip")
-    dip_from = first(crossings(time, supply, [DIP_FROM] * len(time), "fall", first_release), "supply below 0.78 V")
+    below = first([t for t in crossings(time, supply, [floor] * len(time), "fall", released) if t < stop],
+                  "supply dip")
+    dip_from = first(crossings(time, supply, [DIP_FROM] * len(time), "fall", released), "supply below 0.78 V")
     pulses = []
-    for fall in crossings(time, por, level, "fall", first_release):
+    for fall in crossings(time, por, level, "fall", released):
+        if fall >= stop:
+            break
         rise = crossings(time, por, level, "rise", fall)
         pulses.append((fall, rise[0] if rise else None))
     runt_free = int(all(rise is not None and rise - fall >= WIDTH_MIN for fall, rise in pulses))
@@ -201,7 +203,7 @@ def dip(data):
         # the restarted width measurable. A dip too fast for the detector
         # leaves bod_n low, and the width then runs from the supply's return.
         rise = pulses[-1][1]
-        if rise is None:
+        if rise is None or rise >= stop:
             raise MeasureError("no release after the dip")
         level_back = max(0.5, floor)
         back = first(crossings(time, supply, [level_back] * len(time), "rise", below), "end of the supply dip")
@@ -216,9 +218,64 @@ def dip(data):
         asserted = [max(down, dip_from) for down, up in pulses if up is None or up > dip_from]
         if not asserted:
             raise MeasureError("no reset asserted after the supply fell below 0.78 V")
-        figures.update({"assert_us": 1e6 * (asserted[0] - dip_from), "width_ms": 1e3 * width,
-                        "restart_pct": 100.0 * width / first_width,
+        figures.update({"assert_us": 1e6 * (asserted[0] - dip_from), "width_s": width,
                         "recovery_assert_pct": 100.0 * max(shares)})
+    return figures
+
+
+def dip(data):
+    time = data["time"]
+    level, por = halves(data, "v(por_n)")
+    _, bod = halves(data, "v(bod_n)")
+
+    first_fall = first(crossings(time, bod, level, "fall", supply_up(data)), "power-up fall of bod_n")
+    first_release = first(crossings(time, por, level, "rise", first_fall), "power-up release")
+    first_width = first_release - first_fall
+
+    judged = judge_dip(data, first_release, data["v(level)"][0] + 0.08)
+    figures = {"runt_free": judged["runt_free"]}
+    if "width_s" in judged:
+        figures.update({"assert_us": judged["assert_us"], "width_ms": 1e3 * judged["width_s"],
+                        "restart_pct": 100.0 * judged["width_s"] / first_width,
+                        "recovery_assert_pct": judged["recovery_assert_pct"]})
+    return figures
+
+
+def dips(data):
+    """Worst figures over a run of dips, each in its own window.
+
+    A window begins where v(window) steps to the dip's number, 0.5 ms before
+    the dip, and holds the dip's floor in v(level) and in v(judged) whether
+    its recovery counts."""
+    time = data["time"]
+    level, por = halves(data, "v(por_n)")
+    count = int(round(data["v(events)"][0]))
+    starts = []
+    for number in range(1, count + 1):
+        starts.append(first(crossings(time, data["v(window)"], [number - 0.5] * len(time), "rise"),
+                            f"window of dip {number}"))
+    if count < 1 or time[-1] <= starts[-1]:
+        raise MeasureError("no dip window")
+
+    runt_free, asserts, recoveries, widths = 1, [], [], []
+    for number, start in enumerate(starts, start=1):
+        end = starts[number] if number < count else None
+        if value_at(time, por, start) < value_at(time, level, start):
+            raise MeasureError(f"reset not released before dip {number}")
+        # the floor and flag settle 1 ns after the window's edge
+        floor = value_at(time, data["v(level)"], start + 1e-6) + 0.08
+        judged = judge_dip(data, start, floor, end)
+        runt_free = min(runt_free, judged["runt_free"])
+        if "assert_us" not in judged:
+            raise MeasureError(f"no reset after dip {number}")
+        asserts.append(judged["assert_us"])
+        widths.append(judged["width_s"])
+        if value_at(time, data["v(judged)"], start + 1e-6) > 0.5:
+            recoveries.append(judged["recovery_assert_pct"])
+    figures = {"events": count, "runt_free": runt_free, "assert_us": max(asserts),
+               "width_ms": 1e3 * min(widths)}
+    if recoveries:
+        figures["recovery_assert_pct"] = max(recoveries)
     return figures
 
 
@@ -304,6 +361,7 @@ BENCHES = {
     "powerup": (powerup, ["v(vdd)", "v(bod_n)", "v(por_n)"]),
     "trip": (trip, ["v(vdd)", "v(bod_n)"]),
     "dip": (dip, ["v(vdd)", "v(bod_n)", "v(por_n)", "v(level)"]),
+    "dips": (dips, ["v(vdd)", "v(bod_n)", "v(por_n)", "v(window)", "v(level)", "v(judged)", "v(events)"]),
     "middip": (middip, ["v(vdd)", "v(bod_n)", "v(por_n)", "v(ref_n)", "v(level)"]),
     "ripple": (ripple, ["v(vdd)", "v(por_n)", "v(ripple)"]),
     "iq": (iq, ["v(vdd)", "v(por_n)", "v(dis)", "i(vmeter)"]),

@@ -199,6 +199,90 @@ class Dip(unittest.TestCase):
         self.assertLess(figures["restart_pct"], 1.0)
 
 
+class Dips(unittest.TestCase):
+    """Two dips, 3 ms apart, in windows that open 0.5 ms before each."""
+
+    def case(self, asserts=(1.0e-6, 2.0e-6), bumps=(0.0, 0.0), judged=(1, 1), runt=False, released=True):
+        lows = (0.3, 0.7)
+        dips = (3e-3, 6e-3)
+
+        def supply(t):
+            points = [(0, 0), (10e-6, 1.2)]
+            for at, low in zip(dips, lows):
+                points += [(at, 1.2), (at + 1e-6, low), (at + 5e-6, low), (at + 6e-6, 1.2)]
+            return piecewise(points + [(1, 1.2)], t)
+
+        def crossing(at, low):
+            # 1.2 V to low in 1 us: below 0.78 V after this long
+            return at + 1e-6 * 0.42 / (1.2 - low)
+
+        def bod(t):
+            if t < 8e-6:
+                return supply(t)
+            return supply(t) if any(at + 1.2e-6 <= t < at + 5.8e-6 for at in dips) else 0.0
+
+        def por(t):
+            if t < 1.208e-3:
+                return 0.0
+            for index, (at, low) in enumerate(zip(dips, lows)):
+                fall = crossing(at, low) + asserts[index]
+                rise = at + 5.8e-6 + 1.2e-3
+                if index == 0 and not released:
+                    rise = at + 3.2e-3
+                if runt and index == 1 and fall + 1e-6 <= t < fall + 1.4e-6:
+                    return supply(t)
+                if fall <= t < rise:
+                    # part-way level once the supply is back
+                    if at + 6.2e-6 <= t < at + 6.6e-6:
+                        return bumps[index] * supply(t)
+                    return 0.0
+            return supply(t)
+
+        data = table(0.1e-6, 8e-3, vdd=supply, bod_n=bod, por_n=por)
+        time = data["time"]
+        data["v(window)"] = [0 if t < 2.5e-3 else 1 if t < 5.5e-3 else 2 for t in time]
+        data["v(level)"] = [lows[0] if t < 5.5e-3 else lows[1] for t in time]
+        data["v(judged)"] = [judged[0] if t < 5.5e-3 else judged[1] for t in time]
+        data["v(events)"] = [2] * len(time)
+        return data
+
+    def test_worst_assertion_in_both_orders(self):
+        early = measure.dips(self.case(asserts=(1.0e-6, 2.0e-6)))
+        late = measure.dips(self.case(asserts=(2.0e-6, 1.0e-6)))
+        self.assertAlmostEqual(early["assert_us"], 2.0, delta=0.1)
+        self.assertAlmostEqual(late["assert_us"], 2.0, delta=0.1)
+        self.assertEqual(early["events"], 2)
+        self.assertEqual(early["runt_free"], 1)
+
+    def test_width_from_the_detector(self):
+        # bod_n falls 5.8 us after each dip begins, por_n releases 1.2 ms later
+        figures = measure.dips(self.case())
+        self.assertAlmostEqual(figures["width_ms"], 1.2, delta=0.002)
+
+    def test_worst_recovery_in_both_orders(self):
+        first = measure.dips(self.case(bumps=(0.4, 0.2)))
+        second = measure.dips(self.case(bumps=(0.2, 0.4)))
+        self.assertAlmostEqual(first["recovery_assert_pct"], 40.0, delta=0.5)
+        self.assertAlmostEqual(second["recovery_assert_pct"], 40.0, delta=0.5)
+
+    def test_recovery_not_judged(self):
+        figures = measure.dips(self.case(bumps=(0.2, 0.4), judged=(1, 0)))
+        self.assertAlmostEqual(figures["recovery_assert_pct"], 20.0, delta=0.5)
+
+    def test_runt_in_the_second_dip(self):
+        self.assertEqual(measure.dips(self.case(runt=True))["runt_free"], 0)
+
+    def test_reset_still_held_at_the_next_window_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.dips(self.case(released=False))
+
+    def test_missing_window_fails(self):
+        data = self.case()
+        data["v(events)"] = [3] * len(data["time"])
+        with self.assertRaises(measure.MeasureError):
+            measure.dips(data)
+
+
 class MidDelayDip(unittest.TestCase):
     def case(self, release, reference=1.208e-3):
         # power-up fall of bod_n at 8 us, dip to 0.7 V from 0.4 to 0.402 ms
@@ -410,6 +494,20 @@ class Inputs(unittest.TestCase):
             result = self.run_script("iq", self.iq_file(folder, garble=True))
             self.assertEqual(result.returncode, 1)
             self.assertIn("not a number", result.stderr)
+
+    def test_dips_round_trip_and_missing_window(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "dips.txt")
+            data = Dips().case()
+            write(data, path)
+            result = self.run_script("dips", path)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertIn("events = 2", result.stdout)
+            del data["v(window)"]
+            write(data, path)
+            result = self.run_script("dips", path)
+            self.assertEqual(result.returncode, 1)
+            self.assertIn("lacks v(window)", result.stderr)
 
     def test_unknown_bench(self):
         self.assertEqual(self.run_script("nobench", os.path.join(CASES, "short_row.txt")).returncode, 2)
