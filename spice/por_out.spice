@@ -128,26 +128,4 @@ Xdrp_r3  drp_r3  vdd     vss     vss  sg13_lv_nmos w=0.15u l=10u   ng=1
 * direct pull-down of por_n, gate driven from vmem
 Xdrp_o   por_n   drop    vss     vss  sg13_lv_nmos w=2u    l=0.13u ng=1
 
-* estimated wiring of the internal nodes, about 2 fF each
-* The block stays a schematic; only the core is drawn.
-xw_hold  hold    vss cparasitic c=2f
-xw_hldn  hold_n  vss cparasitic c=2f
-xw_hlda  hld_a   vss cparasitic c=2f
-xw_hdna  hdn_a   vss cparasitic c=2f
-xw_clra  clr_a   vss cparasitic c=2f
-xw_clr   clear   vss cparasitic c=2f
-xw_rsta  rst_a   vss cparasitic c=2f
-xw_rstb  rst_b   vss cparasitic c=2f
-xw_wake  wake    vss cparasitic c=2f
-xw_rdy   ready   vss cparasitic c=2f
-xw_rdyn  ready_n vss cparasitic c=2f
-xw_dlya  dly_a   vss cparasitic c=2f
-xw_dlyb  dly_b   vss cparasitic c=2f
-xw_bodb  bod_b   vss cparasitic c=2f
-xw_emp   empty   vss cparasitic c=2f
-xw_emps  empty_sn vss cparasitic c=2f
-xw_vmem  vmem    vss cparasitic c=2f
-xw_drop  drop    vss cparasitic c=2f
-xw_drpn  drop_n  vss cparasitic c=2f
-
 .ends por_out
