@@ -5,7 +5,7 @@
 """Reads the table that a bench deck writes with wrdata and prints figures.
 
 Usage: measure.py BENCH FILE, where BENCH is powerup, trip, dip, middip,
-ripple, iq or startup.  A relative FILE is taken in $SIGNOFF_DIR when that is set.
+ripple, iq, startup or out.  A relative FILE is taken in $SIGNOFF_DIR when that is set.
 Exits non-zero on a missing, garbled or incomplete waveform.
 """
 
@@ -300,6 +300,34 @@ def startup(data):
     return {"settled_pct": 100.0 * early / settled}
 
 
+def out(data):
+    """Output logic alone: por_n held while bod_n is asserted, then released
+    only once sch_n falls."""
+    time = data["time"]
+    level, por = halves(data, "v(por_n)")
+    _, bod = halves(data, "v(bod_n)")
+    _, sch = halves(data, "v(sch_n)")
+
+    start = supply_up(data)
+    released = first(crossings(time, bod, level, "fall", start), "release of bod_n")
+    shares = [p / v for p, v in zip(window(time, por, start, released),
+                                    window(time, data["v(vdd)"], start, released))]
+    figures = {"assert_pct": 100.0 * max(shares)}
+
+    # por_n low from 0.5 V until sch_n falls, then one rise that holds
+    sch_fall = first(crossings(time, sch, level, "fall", released), "fall of sch_n after bod_n")
+    rises = crossings(time, por, level, "rise", start)
+    falls = crossings(time, por, level, "fall", sch_fall)
+    low_at_start = value_at(time, por, start) < HALF * 0.5
+    early = [moment for moment in rises if moment < sch_fall]
+    late = [moment for moment in rises if moment >= sch_fall]
+    held = not falls and por[-1] > level[-1]
+    figures["release_ok"] = int(low_at_start and not early and len(late) == 1 and held)
+    if late:
+        figures["release_ns"] = 1e9 * (late[0] - sch_fall)
+    return figures
+
+
 BENCHES = {
     "powerup": (powerup, ["v(vdd)", "v(bod_n)", "v(por_n)"]),
     "trip": (trip, ["v(vdd)", "v(bod_n)"]),
@@ -308,6 +336,7 @@ BENCHES = {
     "ripple": (ripple, ["v(vdd)", "v(por_n)", "v(ripple)"]),
     "iq": (iq, ["v(vdd)", "v(por_n)", "v(dis)", "i(vmeter)"]),
     "startup": (startup, ["v(ramp)", "i(vmeter)"]),
+    "out": (out, ["v(vdd)", "v(bod_n)", "v(sch_n)", "v(por_n)"]),
 }
 
 

@@ -348,6 +348,77 @@ class StartUp(unittest.TestCase):
         self.assertAlmostEqual(measure.startup(data)["settled_pct"], 80.0, delta=0.5)
 
 
+def out_case(release=0.20055e-3, bumps=(), sch_fall=0.20005e-3, bod_release=0.10005e-3):
+    """por_n low until release, with part-way levels (start, share) 1 us long."""
+    def bod(t):
+        return ramp_supply(t) if t < bod_release else 0.0
+
+    def sch(t):
+        return ramp_supply(t) if t < sch_fall else 0.0
+
+    def por(t):
+        for start, share in bumps:
+            if start <= t < start + 1e-6:
+                return share * ramp_supply(t)
+        return ramp_supply(t) if t >= release else 0.0
+
+    return table(0.1e-6, 0.25e-3, vdd=ramp_supply, bod_n=bod, sch_n=sch, por_n=por)
+
+
+class OutputLogic(unittest.TestCase):
+    def test_held_then_released(self):
+        # sch_n falls at 200.05 us, por_n rises 500 ns later, both between samples
+        figures = measure.out(out_case())
+        self.assertLess(figures["assert_pct"], 0.1)
+        self.assertEqual(figures["release_ok"], 1)
+        self.assertAlmostEqual(figures["release_ns"], 500.0, delta=10.0)
+
+    def test_assert_share(self):
+        # supply passes 0.5 V at 4.17 us; a 20 % level at 30 us
+        figures = measure.out(out_case(bumps=[(30e-6, 0.2)]))
+        self.assertAlmostEqual(figures["assert_pct"], 20.0, delta=0.1)
+
+    def test_assert_share_worst_in_both_orders(self):
+        for bumps in ([(30e-6, 0.1), (60e-6, 0.25)], [(30e-6, 0.25), (60e-6, 0.1)]):
+            self.assertAlmostEqual(measure.out(out_case(bumps=bumps))["assert_pct"], 25.0, delta=0.1)
+
+    def test_level_after_bod_n_is_not_assertion(self):
+        # por_n part-way up after bod_n falls and before sch_n falls
+        figures = measure.out(out_case(bumps=[(150e-6, 0.4)]))
+        self.assertLess(figures["assert_pct"], 0.1)
+        self.assertEqual(figures["release_ok"], 1)
+
+    def test_below_half_a_volt_is_not_judged(self):
+        figures = measure.out(out_case(bumps=[(1e-6, 0.9)]))
+        self.assertLess(figures["assert_pct"], 0.1)
+
+    def test_release_before_sch_n_fails(self):
+        figures = measure.out(out_case(release=0.15e-3))
+        self.assertEqual(figures["release_ok"], 0)
+        self.assertAlmostEqual(figures["assert_pct"], 0.0, delta=0.1)
+
+    def test_release_with_bod_n_fails(self):
+        figures = measure.out(out_case(release=0.1e-3))
+        self.assertEqual(figures["release_ok"], 0)
+
+    def test_no_release(self):
+        figures = measure.out(out_case(release=1.0))
+        self.assertEqual(figures["release_ok"], 0)
+        self.assertNotIn("release_ns", figures)
+
+    def test_runt_after_release_fails(self):
+        figures = measure.out(out_case(bumps=[(0.22e-3, 0.0)]))
+        self.assertEqual(figures["release_ok"], 0)
+
+    def test_bod_n_never_released_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.out(out_case(bod_release=1.0))
+
+    def test_sch_n_before_bod_n_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.out(out_case(sch_fall=0.05e-3))
+
+
 class Inputs(unittest.TestCase):
     def run_script(self, *arguments):
         return subprocess.run([sys.executable, SCRIPT, *arguments], capture_output=True, text=True)
@@ -408,6 +479,41 @@ class Inputs(unittest.TestCase):
     def test_iq_garbled_current(self):
         with tempfile.TemporaryDirectory() as folder:
             result = self.run_script("iq", self.iq_file(folder, garble=True))
+            self.assertEqual(result.returncode, 1)
+            self.assertIn("not a number", result.stderr)
+
+    def out_file(self, folder, drop=None, garble=False):
+        data = out_case()
+        data = {"time": data["time"], "v(vdd)": data["v(vdd)"], "v(bod_n)": data["v(bod_n)"],
+                "v(sch_n)": data["v(sch_n)"], "v(por_n)": data["v(por_n)"]}
+        if drop:
+            del data[drop]
+        path = os.path.join(folder, "out.txt")
+        write(data, path)
+        if garble:
+            with open(path) as handle:
+                lines = handle.readlines()
+            lines[300] = lines[300].replace("e-0", "e-o", 1)
+            with open(path, "w") as handle:
+                handle.writelines(lines)
+        return path
+
+    def test_out_round_trip(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = self.run_script("out", self.out_file(folder))
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertIn("release_ok = 1", result.stdout)
+            self.assertIn("release_ns = 5", result.stdout)
+
+    def test_out_missing_trigger(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = self.run_script("out", self.out_file(folder, drop="v(sch_n)"))
+            self.assertEqual(result.returncode, 1)
+            self.assertIn("lacks v(sch_n)", result.stderr)
+
+    def test_out_garbled(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = self.run_script("out", self.out_file(folder, garble=True))
             self.assertEqual(result.returncode, 1)
             self.assertIn("not a number", result.stderr)
 
