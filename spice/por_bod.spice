@@ -158,19 +158,4 @@ Xi2n   ob2   ob1   vss   vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xi3p   bod_n ob2   vdd   vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Xi3n   bod_n ob2   vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* estimated wiring of the internal nodes
-* The block stays a schematic. The tap and the pair's sources run
-* across the pair, about 60 um each.
-xw_tap   tap   vss cparasitic c=6f
-xw_s1    s1    vss cparasitic c=6f
-xw_s2    s2    vss cparasitic c=4f
-xw_pref  pref  vss cparasitic c=3f
-xw_cmp   cmp   vss cparasitic c=3f
-xw_dh    dh    vss cparasitic c=2f
-xw_nb    nb    vss cparasitic c=2f
-xw_out2  out2  vss cparasitic c=2f
-xw_ob1   ob1   vss cparasitic c=2f
-xw_ob2   ob2   vss cparasitic c=2f
-xw_hz    hz    vss cparasitic c=2f
-
 .ends por_bod
