@@ -17,11 +17,12 @@ import klayout.db as db
 LAYERS = {
     "metal1": (8, 0),   "metal1_pin": (8, 2),  "via1": (19, 0),
     "metal2": (10, 0),  "metal2_pin": (10, 2), "via2": (29, 0),
-    "metal3": (30, 0),  "metal3_pin": (30, 2), "boundary": (189, 0),
+    "metal3": (30, 0),  "metal3_pin": (30, 2),
 }
 
 GRID = 0.005
 WIRE = 0.4           # signal routes between blocks
+STUB = 0.3           # port extensions, as wide as the blocks' port tracks
 RING = 2.0           # supply ring width
 RING_GAP = 1.0       # vdd ring to vss ring
 CLEAR = 4.0          # blocks to the vdd ring
@@ -83,50 +84,56 @@ def pin(name, metal, x, y):
 # ------------------------------------------------------------------------------
 
 class Block:
-    def __init__(self, name, x, y, outline):
+    def __init__(self, name, x, y, turned=False):
         self.name, self.x, self.y = name, x, y
-        self.ports = {}
-        path = os.path.join(folder, name + ".gds")
-        if not os.path.exists(path):
-            # estimated outline until the block is drawn
-            self.box = db.DBox(x, y, x + outline[0], y + outline[1])
-            box("boundary", self.box.left, self.box.bottom, self.box.right, self.box.top)
-            return
         source = db.Layout()
-        source.read(path)
+        source.read(os.path.join(folder, name + ".gds"))
         cell = layout.create_cell(name)
         cell.copy_tree(source.top_cell())
-        # child cells renamed per block, since two blocks may hold PCells of one name
-        for index in cell.called_cells():
+        # Child cells are renamed per block, since two blocks may hold PCell
+        # variants of one name.
+        for number, index in enumerate(sorted(cell.called_cells())):
             child = layout.cell(index)
-            child.name = name + "_" + child.name.split("$")[0]
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
-        self.box = cell.dbbox().moved(db.DVector(x, y))
+            child.name = "%s_%s_%d" % (name, child.name.split("$")[0], number)
+        self.trans = db.DTrans(db.DTrans.R180 if turned else db.DTrans.R0, db.DVector(x, y))
+        top.insert(db.DCellInstArray(cell.cell_index(), self.trans))
+        self.box = cell.dbbox().transformed(self.trans)
+        self.ports = {}
         for index in source.layer_indexes():
             for shape in source.top_cell().shapes(index).each(db.Shapes.STexts):
-                position = shape.dtext.trans.disp
-                self.ports[shape.dtext.string] = (x + position.x, y + position.y)
+                point = self.trans * shape.dtext.trans.disp.to_p()
+                self.ports[shape.dtext.string] = (point.x, point.y)
 
-    def port(self, name, fallback):
-        return self.ports.get(name, fallback)
+    def port(self, name):
+        return self.ports[name]
 
 
 # ------------------------------------------------------------------------------
-# Floor plan: detector left of the core, generator under the core's MIM beside
-# the NMOS mirror master, output logic right of the core at the trigger
+# Floor plan: detector and core side by side, output logic over the detector
+# with its ports at the routing channel, generator turned under the core with
+# its nbias end at the core's NMOS master column
 # ------------------------------------------------------------------------------
 
-CORE_X, CORE_Y = 130.0, 0.0
-core = Block("por_core", CORE_X, CORE_Y, None)
-bod = Block("por_bod", 0.0, 0.0, (124.0, 121.0))
-bias = Block("por_bias", CORE_X + 64.0, CORE_Y + 1.0, (16.0, 19.0))
-out = Block("por_out", CORE_X + 86.0, CORE_Y, (38.0, 40.0))
+CORE_X, CORE_Y = 284.0, 14.0
+bod = Block("por_bod", 0.0, 0.0)
+core = Block("por_core", CORE_X, CORE_Y)
+out = Block("por_out", bod.box.right - 182.125, bod.box.top + 2.0 + 42.0)
+master_x = core.port("nbias")[0]
+bias = Block("por_bias", master_x - 0.1, CORE_Y - 1.6, turned=True)
 
 blocks = [core, bod, bias, out]
 left = min(block.box.left for block in blocks) - CLEAR
 right = max(block.box.right for block in blocks) + CLEAR
 bottom = min(block.box.bottom for block in blocks) - CLEAR
 upper = max(block.box.top for block in blocks) + CLEAR
+
+# channel between the detector and output logic on the left and the core:
+# the vss trunk on Metal1, then one Metal2 column a net
+EDGE = bod.box.right
+VSS_TRUNK = EDGE + 0.9
+VIA_X = EDGE + 0.6
+COLUMN = {"nbias": EDGE + 2.2, "dis": EDGE + 3.2, "sch_n": EDGE + 4.2, "bod_n": EDGE + 5.2}
+POR_X = EDGE + 6.2
 
 # ------------------------------------------------------------------------------
 # Supply ring: vdd on Metal2 inside, vss on Metal1 outside
@@ -148,33 +155,87 @@ ring("metal1", *vss_ring)
 pin("vdd", "metal2", vdd_ring[0] + RING / 2, (vdd_ring[1] + vdd_ring[3]) / 2)
 pin("vss", "metal1", vss_ring[0] + RING / 2, (vss_ring[1] + vss_ring[3]) / 2)
 vdd_floor = vdd_ring[1] + RING / 2
+vdd_roof = vdd_ring[3] - RING / 2
 vss_floor = vss_ring[1] + RING / 2
 
-# core supplies: vss strap down on Metal1, PMOS sources down on Metal2
-vss_x, vss_y = core.port("vss", None)
-box("metal1", vss_x - 0.5, vss_floor, vss_x + 0.5, vss_y)
-vdd_x, vdd_y = core.port("vdd", None)
+# ------------------------------------------------------------------------------
+# Block supplies
+# ------------------------------------------------------------------------------
+
+# detector: vss rail down on Metal1, vdd strap left on Metal2
+x, y = bod.port("vss")
+box("metal1", x - 0.5, vss_floor, x + 0.5, y)
+x, y = bod.port("vdd")
+horizontal("metal2", vdd_ring[0] + RING / 2, x, y - 0.5, 1.0)
+
+# output logic: vss rail right to the trunk, which runs down to the ring;
+# vdd rail up on Metal2
+x, y = out.port("vss")
+horizontal("metal1", out.box.right - 0.5, VSS_TRUNK, y, 0.3)
+vertical("metal1", VSS_TRUNK, vss_floor, y, 1.0)
+x, y = out.port("vdd")
+for offset in (-40.0, 0.0, 40.0):
+    via(x + offset, y, 1, 2, 0.4)
+    vertical("metal2", x + offset, y, vdd_roof, 1.0)
+
+# core: vss strap left to the trunk; PMOS sources down on Metal2 to the ring,
+# picking up the generator's vdd rail on the way
+x, y = core.port("vss")
+horizontal("metal1", VSS_TRUNK, x, CORE_Y + 3.0, 1.0)
+vdd_x, vdd_y = core.port("vdd")
 via(vdd_x, vdd_y, 1, 2, 0.4)
 vertical("metal2", vdd_x, vdd_floor, vdd_y, 1.0)
+via(vdd_x, bias.port("vdd")[1], 1, 2, 0.4)
+
+# generator vss rail, turned to the top, up to the core's vss strap
+x, y = core.port("vss")
+box("metal1", x - 0.2, bias.port("vss")[1], x + 0.4, CORE_Y + 0.38)
 
 # ------------------------------------------------------------------------------
-# Signal routes between blocks
+# Signal routes: Metal2 columns in the channel, Metal3 across them
 # ------------------------------------------------------------------------------
 
-# nbias: the core's master column, on Metal2 under the core's mirror trunk
+# nbias: generator end up to the core's master column, then on Metal3 under
+# the generator to the channel
+x, nbias_y = bias.port("nbias")
 NBIAS_Y = CORE_Y + 4.0
-master_x = core.port("nbias", None)[0]
+vertical("metal2", master_x, nbias_y, NBIAS_Y)
 via(master_x, NBIAS_Y, 1, 2, 0.4)
-horizontal("metal2", master_x, out.box.left + 1.0, NBIAS_Y)
+via(master_x, nbias_y, 2, 3)
+horizontal("metal3", COLUMN["nbias"], master_x, nbias_y)
+via(COLUMN["nbias"], nbias_y, 2, 3)
 
-# dis and sch_n: from the trigger's gate columns out to the right on Metal3
-DIS_Y = CORE_Y + 35.34
-SCH_Y = CORE_Y + 33.94
-dis_x = core.port("dis", None)[0]
-sch_x = core.port("sch_n", None)[0]
-via(dis_x, DIS_Y, 1, 3)
-via(sch_x, SCH_Y, 1, 3)
-horizontal("metal3", dis_x, out.box.left + 1.0, DIS_Y)
-horizontal("metal3", sch_x, out.box.left + 1.0, SCH_Y)
+# dis and sch_n: up from the trigger's gate columns under the MIM, then left
+DIS_Y, SCH_Y = CORE_Y + 35.34, CORE_Y + 33.94
+DIS_CROSS, SCH_CROSS = CORE_Y + 51.0, CORE_Y + 50.0
+for net, gate_y, cross in (("dis", DIS_Y, DIS_CROSS), ("sch_n", SCH_Y, SCH_CROSS)):
+    x = core.port(net)[0]
+    via(x, gate_y, 1, 3)
+    vertical("metal3", x, gate_y, cross)
+    horizontal("metal3", COLUMN[net], x, cross)
+    via(COLUMN[net], cross, 2, 3)
+
+# bod_n: from the detector's edge across the channel on Metal3
+x, y = bod.port("bod_n")
+horizontal("metal2", x, VIA_X, y, STUB)
+via(VIA_X, y, 2, 3)
+horizontal("metal3", VIA_X, COLUMN["bod_n"], y)
+via(COLUMN["bod_n"], y, 2, 3)
+bod_start = y
+
+# columns up to the output logic's ports
+starts = {"nbias": nbias_y, "dis": DIS_CROSS, "sch_n": SCH_CROSS, "bod_n": bod_start}
+for net, column in COLUMN.items():
+    x, y = out.port(net)
+    vertical("metal2", column, starts[net], y)
+    horizontal("metal2", x, column, y, STUB)
+
+# por_n: across the columns on Metal3 and up through the ring to its pin
+x, y = out.port("por_n")
+horizontal("metal2", x, VIA_X, y, STUB)
+via(VIA_X, y, 2, 3)
+horizontal("metal3", VIA_X, POR_X, y)
+vertical("metal3", POR_X, y, vss_ring[3] + 1.0)
+pin("por_n", "metal3", POR_X, vss_ring[3] + 1.0)
 
 layout.write(sys.argv[1])
