@@ -72,9 +72,12 @@ rules: $(GDS)
 
 signoff: layout rules
 
-# committed picture, made from the GDS by layout/plot.py
+# committed pictures, made from the GDS by layout/plot.py
 doc/por_core_layout.png: $(CORE_GDS) layout/plot.py
 	$(PYTHON) layout/plot.py $(CORE_GDS) $@
+
+doc/por_layout.png: build/gds/por.gds layout/plot.py
+	$(PYTHON) layout/plot.py build/gds/por.gds $@
 
 # ------------------------------------------------------------------------------
 # Block runs, one folder per corner

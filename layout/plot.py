@@ -23,8 +23,14 @@ def draw(layout, picture, size=SIZE):
     view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout",
                                        "tech", "sg13g2.lyp"))
     view.max_hier()
-    view.zoom_fit()
-    view.save_image(picture, size, size)
+
+    # the longer side gets the full size; the margin below holds the scale bar
+    outline = view.active_cellview().cell.dbbox()
+    margin = 0.08 * max(outline.width(), outline.height())
+    outline = outline.enlarged(margin / 2, margin)
+    view.zoom_box(outline)
+    scale = size / max(outline.width(), outline.height())
+    view.save_image(picture, max(300, round(outline.width() * scale)), max(300, round(outline.height() * scale)))
 
 
 if __name__ == "__main__":

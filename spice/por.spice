@@ -12,7 +12,7 @@ xcore    vdd vss nbias dis vcap sch_n por_core
 xbod     vdd vss bod_n              por_bod
 xout     vdd vss nbias bod_n sch_n dis por_n por_out
 
-* estimated wiring, dropped once a block is drawn
+* top-level wiring, from the drawn top's extraction
 xwires   vss nbias bod_n sch_n dis por_n por_wires
 
 .ends por

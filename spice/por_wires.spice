@@ -1,16 +1,19 @@
 * ==============================================================================
-* por_wires.spice  Estimated wiring loads of the top level
+* por_wires.spice  Wiring loads of the top level, from its extraction
 * ==============================================================================
 
-* Estimates from a floor plan of about 200 x 150 um, with the
-* capacitor bank in one corner, at roughly 0.1 fF per um of Metal2.
-* The wiring inside the drawn core (vcap among it) comes from its
+* Each load is the net's capacitance in the extracted top level less
+* what the extractions of the blocks hold of it, rounded up to the next
+* fF. The figures come from the extracted netlist of signoff run
+* signoff/por_top.toml (build/signoff/por_top/netlists/por.spice), with
+* the top level of layout/por.py and the blocks' extractions by signoff
+* extract. The wiring inside each drawn block comes from its own
 * extraction.
 
 .subckt por_wires vss nbias bod_n sch_n dis por_n
-xcnbias nbias vss cparasitic c=20f   $ generator to the mirror masters
-xcbod   bod_n vss cparasitic c=20f   $ detector to the output logic
-xcsch   sch_n vss cparasitic c=10f
-xcdis   dis   vss cparasitic c=30f   $ logic to both switch gates
-xcpor   por_n vss cparasitic c=10f   $ inside the block only
+xcnbias nbias vss cparasitic c=20f   $ 19.7 fF, generator to core and output logic
+xcbod   bod_n vss cparasitic c=11f   $ 10.5 fF
+xcsch   sch_n vss cparasitic c=21f   $ 20.7 fF
+xcdis   dis   vss cparasitic c=22f   $ 21.8 fF
+xcpor   por_n vss cparasitic c=4f    $ 3.0 fF, output logic to the pin
 .ends por_wires
