@@ -114,7 +114,7 @@ class Block:
 # its nbias end at the core's NMOS master column
 # ------------------------------------------------------------------------------
 
-CORE_X, CORE_Y = 284.0, 14.0
+CORE_X, CORE_Y = 286.0, 14.0
 bod = Block("por_bod", 0.0, 0.0)
 core = Block("por_core", CORE_X, CORE_Y)
 out = Block("por_out", bod.box.right - 182.125, bod.box.top + 2.0 + 42.0)
@@ -129,11 +129,13 @@ upper = max(block.box.top for block in blocks) + CLEAR
 
 # channel between the detector and output logic on the left and the core:
 # the vss trunk on Metal1, then one Metal2 column a net
+# nbias is kept 2 um from dis, whose edges would otherwise couple about 5 fF
+# into it.
 EDGE = bod.box.right
 VSS_TRUNK = EDGE + 0.9
 VIA_X = EDGE + 0.6
-COLUMN = {"nbias": EDGE + 2.2, "dis": EDGE + 3.2, "sch_n": EDGE + 4.2, "bod_n": EDGE + 5.2}
-POR_X = EDGE + 6.2
+COLUMN = {"nbias": EDGE + 2.2, "dis": EDGE + 4.2, "sch_n": EDGE + 5.2, "bod_n": EDGE + 6.2}
+POR_X = EDGE + 7.2
 
 # ------------------------------------------------------------------------------
 # Supply ring: vdd on Metal2 inside, vss on Metal1 outside
