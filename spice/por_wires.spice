@@ -11,9 +11,9 @@
 * extraction.
 
 .subckt por_wires vss nbias bod_n sch_n dis por_n
-xcnbias nbias vss cparasitic c=20f   $ 19.7 fF, generator to core and output logic
+xcnbias nbias vss cparasitic c=18f   $ 17.1 fF, generator to core and output logic
 xcbod   bod_n vss cparasitic c=11f   $ 10.5 fF
-xcsch   sch_n vss cparasitic c=21f   $ 20.7 fF
-xcdis   dis   vss cparasitic c=22f   $ 21.8 fF
+xcsch   sch_n vss cparasitic c=21f   $ 20.9 fF
+xcdis   dis   vss cparasitic c=20f   $ 19.2 fF
 xcpor   por_n vss cparasitic c=4f    $ 3.0 fF, output logic to the pin
 .ends por_wires
