@@ -84,28 +84,36 @@ def pin(name, metal, x, y):
 # ------------------------------------------------------------------------------
 
 class Block:
-    def __init__(self, name, x, y, turned=False):
-        self.name, self.x, self.y = name, x, y
-        source = db.Layout()
-        source.read(os.path.join(folder, name + ".gds"))
-        cell = layout.create_cell(name)
-        cell.copy_tree(source.top_cell())
+    def __init__(self, name):
+        self.name = name
+        self.source = db.Layout()
+        self.source.read(os.path.join(folder, name + ".gds"))
+        self.outline = self.source.top_cell().dbbox()
+
+    def place(self, x, y, turned=False):
+        cell = layout.create_cell(self.name)
+        cell.copy_tree(self.source.top_cell())
         # Child cells are renamed per block, since two blocks may hold PCell
         # variants of one name.
         for number, index in enumerate(sorted(cell.called_cells())):
             child = layout.cell(index)
-            child.name = "%s_%s_%d" % (name, child.name.split("$")[0], number)
+            child.name = "%s_%s_%d" % (self.name, child.name.split("$")[0], number)
         self.trans = db.DTrans(db.DTrans.R180 if turned else db.DTrans.R0, db.DVector(x, y))
         top.insert(db.DCellInstArray(cell.cell_index(), self.trans))
-        self.box = cell.dbbox().transformed(self.trans)
-        self.ports = {}
-        for index in source.layer_indexes():
-            for shape in source.top_cell().shapes(index).each(db.Shapes.STexts):
-                point = self.trans * shape.dtext.trans.disp.to_p()
-                self.ports[shape.dtext.string] = (point.x, point.y)
+        self.box = self.outline.transformed(self.trans)
+        return self
+
+    def local(self, name):
+        """Port label position in the block's own coordinates."""
+        for index in self.source.layer_indexes():
+            for shape in self.source.top_cell().shapes(index).each(db.Shapes.STexts):
+                if shape.dtext.string == name:
+                    return shape.dtext.trans.disp.to_p()
+        raise SystemExit(f"{self.name} has no port {name}")
 
     def port(self, name):
-        return self.ports[name]
+        point = self.trans * self.local(name)
+        return point.x, point.y
 
 
 # ------------------------------------------------------------------------------
@@ -115,11 +123,13 @@ class Block:
 # ------------------------------------------------------------------------------
 
 CORE_X, CORE_Y = 286.0, 14.0
-bod = Block("por_bod", 0.0, 0.0)
-core = Block("por_core", CORE_X, CORE_Y)
-out = Block("por_out", bod.box.right - 182.125, bod.box.top + 2.0 + 42.0)
+bod = Block("por_bod").place(0.0, 0.0)
+core = Block("por_core").place(CORE_X, CORE_Y)
+out = Block("por_out")
+out.place(bod.box.right - out.outline.right, bod.box.top + 2.0 - out.outline.bottom)
 master_x = core.port("nbias")[0]
-bias = Block("por_bias", master_x - 0.1, CORE_Y - 1.6, turned=True)
+bias = Block("por_bias")
+bias.place(master_x + bias.local("nbias").x, CORE_Y - 1.6, turned=True)
 
 blocks = [core, bod, bias, out]
 left = min(block.box.left for block in blocks) - CLEAR
@@ -127,10 +137,10 @@ right = max(block.box.right for block in blocks) + CLEAR
 bottom = min(block.box.bottom for block in blocks) - CLEAR
 upper = max(block.box.top for block in blocks) + CLEAR
 
-# channel between the detector and output logic on the left and the core:
-# the vss trunk on Metal1, then one Metal2 column a net
-# nbias is kept 2 um from dis, whose edges would otherwise couple about 5 fF
-# into it.
+# routing channel left of the core
+# The vss trunk runs on Metal1 beside the detector, then one Metal2 column a
+# net. nbias is kept 2 um from dis, whose edges would otherwise couple about
+# 5 fF into it.
 EDGE = bod.box.right
 VSS_TRUNK = EDGE + 0.9
 VIA_X = EDGE + 0.6
@@ -208,6 +218,8 @@ horizontal("metal3", COLUMN["nbias"], master_x, nbias_y)
 via(COLUMN["nbias"], nbias_y, 2, 3)
 
 # dis and sch_n: up from the trigger's gate columns under the MIM, then left
+# The vias sit on the core's gate columns 0.7 um either side of its Metal3
+# vcap line.
 DIS_Y, SCH_Y = CORE_Y + 35.34, CORE_Y + 33.94
 DIS_CROSS, SCH_CROSS = CORE_Y + 51.0, CORE_Y + 50.0
 for net, gate_y, cross in (("dis", DIS_Y, DIS_CROSS), ("sch_n", SCH_Y, SCH_CROSS)):
