@@ -196,11 +196,12 @@ TRACKS = [
     ["hold_n"],
     ["empty_n", "dis"],
     ["bod_n"],
-    ["por_n"],
-    ["drop_n", "sch_n"],
-    ["drp_s", "dly_a"],
-    ["drop"],
+    ["drop", "dly_a"],
+    ["drp_s", "sch_n"],
+    ["drop_n"],
     ["nbias"],
+    [],
+    ["por_n"],
 ]
 PORTS = ["nbias", "bod_n", "sch_n", "dis", "por_n"]
 
