@@ -181,14 +181,14 @@ x, y = bod.port("vdd")
 horizontal("metal2", vdd_ring[0] + RING / 2, x, y - 0.5, 1.0)
 
 # output logic: vss rail right to the trunk, which runs down to the ring;
-# vdd rail up on Metal2
+# vdd rail up on Metal2, at its label and left of its MIMs
 x, y = out.port("vss")
 horizontal("metal1", out.box.right - 0.5, VSS_TRUNK, y, 0.3)
 vertical("metal1", VSS_TRUNK, vss_floor, y, 1.0)
 x, y = out.port("vdd")
-for offset in (-40.0, 0.0, 40.0):
-    via(x + offset, y, 1, 2, 0.4)
-    vertical("metal2", x + offset, y, vdd_roof, 1.0)
+for column in (out.box.left + 8.0, x):
+    via(column, y, 1, 2, 0.4)
+    vertical("metal2", column, y, vdd_roof, 1.0)
 
 # core: vss strap left to the trunk; PMOS sources down on Metal2 to the ring,
 # picking up the generator's vdd rail on the way
@@ -237,12 +237,15 @@ horizontal("metal3", VIA_X, COLUMN["bod_n"], y)
 via(COLUMN["bod_n"], y, 2, 3)
 bod_start = y
 
-# columns up to the output logic's ports
+# columns up to the output logic's ports, then across to the ports on Metal3,
+# since the ports' order need not follow the columns'
 starts = {"nbias": nbias_y, "dis": DIS_CROSS, "sch_n": SCH_CROSS, "bod_n": bod_start}
 for net, column in COLUMN.items():
     x, y = out.port(net)
     vertical("metal2", column, starts[net], y)
-    horizontal("metal2", x, column, y, STUB)
+    via(column, y, 2, 3)
+    horizontal("metal3", x, column, y, STUB)
+    via(x, y, 2, 3)
 
 # por_n: across the columns on Metal3 and up through the ring to its pin
 x, y = out.port("por_n")
