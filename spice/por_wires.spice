@@ -11,9 +11,9 @@
 * extraction.
 
 .subckt por_wires vss nbias bod_n sch_n dis por_n
-xcnbias nbias vss cparasitic c=18f   $ 17.1 fF, generator to core and output logic
-xcbod   bod_n vss cparasitic c=11f   $ 10.5 fF
-xcsch   sch_n vss cparasitic c=21f   $ 20.9 fF
-xcdis   dis   vss cparasitic c=20f   $ 19.2 fF
-xcpor   por_n vss cparasitic c=4f    $ 3.0 fF, output logic to the pin
+xcnbias nbias vss cparasitic c=18f   $ 17.2 fF, generator to core and output logic
+xcbod   bod_n vss cparasitic c=10f   $ 9.5 fF
+xcsch   sch_n vss cparasitic c=20f   $ 19.5 fF
+xcdis   dis   vss cparasitic c=20f   $ 19.5 fF
+xcpor   por_n vss cparasitic c=5f    $ 4.0 fF, output logic to the pin
 .ends por_wires
