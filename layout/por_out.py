@@ -32,8 +32,7 @@ LAYERS = {
 # ------------------------------------------------------------------------------
 
 GRID = 0.005
-END = 0.34           # active end to gate: enclosure, contact and gate space
-NARROW_END = 0.45    # widened contact end to gate, poly to active space
+END = 0.45           # active end to gate, room for a widened contact
 SHARED = 0.38        # least diffusion between gates
 COLUMN = 0.54        # least pitch of the Metal1 lines down to the channel
 STRIP_GAP = 0.6      # active to active between strips
@@ -189,6 +188,8 @@ MIMS = [
 
 # channel tracks from the top; nets on one track keep apart along it, and an
 # empty entry leaves a spare track between its neighbours
+# por_n runs alone on the lowest track. Beside sch_n its release edge
+# coupled back into the trigger's output and the release chattered.
 TRACKS = [
     ["vdd", "hold", "empty", "ready"],
     ["vmem", "clear", "bod_b", "ready_n"],
@@ -211,13 +212,13 @@ def plan(x, lengths):
 
     Every diffusion keeps COLUMN from its gates' centres, contacted or not, so
     that strips of equal gate lengths line up across the channel."""
-    left = x + max(NARROW_END, COLUMN + 0.15 - lengths[0] / 2)
+    left = x + max(END, COLUMN + 0.15 - lengths[0] / 2)
     spans = []
     for index, length in enumerate(lengths):
         spans.append((left, left + length))
         if index + 1 < len(lengths):
             left += length + max(SHARED, 2 * COLUMN - min(length, lengths[index + 1]))
-    right = spans[-1][1] + max(NARROW_END, COLUMN + 0.15 - lengths[-1] / 2)
+    right = spans[-1][1] + max(END, COLUMN + 0.15 - lengths[-1] / 2)
     return spans, right
 
 
@@ -264,8 +265,8 @@ def device(x, row, width, gates, diffusions, pmos):
 # ------------------------------------------------------------------------------
 # Floor plan: PMOS row over the channel, NMOS row under it, cells from the
 # supply memory on the left to the output buffer at the ports on the right;
-# MIMs and the long devices in a row at the bottom; vdd along the top and
-# left edges, vss under the NMOS row
+# the MIMs on vdd over the rows, those on vss and the long devices under
+# them; vdd along the top and left edges, vss under the NMOS row
 # ------------------------------------------------------------------------------
 
 COLUMN_X = 0.0               # vdd column, Metal1
@@ -318,12 +319,12 @@ box("nwell", well_left, pmos_row - 1.0, well_right, rail_vdd + 0.81)
 tap_rail(well_left + 0.5, well_right - 0.5, rail_vdd, True)
 
 # ------------------------------------------------------------------------------
-# Bottom row: long devices and MIMs, each under the cells it serves
+# Long devices and MIMs, each over or under the cells it serves
 # ------------------------------------------------------------------------------
 
 mim_top = rail_vss - 1.5
 long_top = rail_vss - 1.2
-long_bottom = long_top - LONG_L - 2 * NARROW_END
+long_bottom = long_top - LONG_L - 2 * END
 risers = []      # x, y, net: Metal1 up to Metal3 there, Metal3 up to the track
 
 
@@ -341,7 +342,7 @@ def long_group(x, groups):
                 ends.append((centre, y, end_net))
             x = centre + max(width, 0.3) / 2 + 0.7
         plate_right = x - 0.7 + 0.3
-        gate_low, gate_high = long_bottom + NARROW_END, long_top - NARROW_END
+        gate_low, gate_high = long_bottom + END, long_top - END
         box("gatpoly", plate_left, gate_low, plate_right, gate_high)
         middle = (gate_low + gate_high) / 2
         if gate_net == "vdd":
@@ -377,7 +378,6 @@ for name, side, plate, bottom, under in MIMS:
     if bottom == "vss":
         x = place_mim(max(x, sum(cell_span[under]) / 2 - side / 2), mim_top - side, name, side, plate, bottom, under)
 bottom_right = long_group(max(x, cell_span["dly"][0]), LONG["delay"])
-mim_low = mim_top - max(side for _, side, _, bottom, _ in MIMS if bottom == "vss") - 0.6
 
 # vdd plates over the PMOS row
 mim_floor = rail_vdd + 1.5
