@@ -15,7 +15,7 @@ dips: brown-out dips of every depth after power-up, one after another
 
 * 5 us dips from 0 to 0.70 V; then 100 ns edges end on a 300 ns drop to
 * 0 V, and 1 us edges on a 5 us dip to 0.76 V and 1 us dips to 0.70 and
-* 0.76 V, whose recovery is not judged
+* 0.76 V, which may pass without a reset and are judged for runts only
 .param low1=0.0  len1=5u  judge1=1
 .param low2=0.2  len2=5u  judge2=1
 .param low3=0.3  len3=5u  judge3=1
@@ -55,7 +55,7 @@ xwire por_n 0 cparasitic c=100f
 
 * for the measurement, not connected to the circuit: the number of the dip
 * whose window has begun, 0.5 ms before it, its floor, and whether its
-* recovery is judged
+* assertion and recovery are judged
 .param mark=0.5m
 vwindow window 0 pwl(0 0 {at1 - mark} 0 {at1 - mark + 1n} 1 {at2 - mark} 1 {at2 - mark + 1n} 2
 + {at3 - mark} 2 {at3 - mark + 1n} 3 {at4 - mark} 3 {at4 - mark + 1n} 4 {at5 - mark} 4 {at5 - mark + 1n} 5

@@ -246,7 +246,7 @@ def dips(data):
 
     A window begins where v(window) steps to the dip's number, 0.5 ms before
     the dip, and holds the dip's floor in v(level) and in v(judged) whether
-    its recovery counts."""
+    its assertion and recovery count. Every dip counts for runts."""
     time = data["time"]
     level, por = halves(data, "v(por_n)")
     count = int(round(data["v(events)"][0]))
@@ -264,18 +264,23 @@ def dips(data):
             raise MeasureError(f"reset not released before dip {number}")
         # the floor and flag settle 1 ns after the window's edge
         floor = value_at(time, data["v(level)"], start + 1e-6) + 0.08
-        judged = judge_dip(data, start, floor, end)
-        runt_free = min(runt_free, judged["runt_free"])
-        if "assert_us" not in judged:
-            raise MeasureError(f"no reset after dip {number}")
-        asserts.append(judged["assert_us"])
-        widths.append(judged["width_s"])
+        figures = judge_dip(data, start, floor, end)
+        runt_free = min(runt_free, figures["runt_free"])
+        if "width_s" in figures:
+            widths.append(figures["width_s"])
+
+        # a dip that is not judged may pass without a reset, never with a runt
         if value_at(time, data["v(judged)"], start + 1e-6) > 0.5:
-            recoveries.append(judged["recovery_assert_pct"])
+            if "assert_us" not in figures:
+                raise MeasureError(f"no reset after dip {number}")
+            asserts.append(figures["assert_us"])
+            recoveries.append(figures["recovery_assert_pct"])
+    if not asserts:
+        raise MeasureError("no judged dip")
     figures = {"events": count, "runt_free": runt_free, "assert_us": max(asserts),
-               "width_ms": 1e3 * min(widths)}
-    if recoveries:
-        figures["recovery_assert_pct"] = max(recoveries)
+               "recovery_assert_pct": max(recoveries)}
+    if widths:
+        figures["width_ms"] = 1e3 * min(widths)
     return figures
 
 

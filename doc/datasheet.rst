@@ -70,9 +70,11 @@ of wiring, and feeds ``vdd`` through 10 Ohm.
 4. Block diagram
 ----------------
 
-The block diagram below shows the blocks of ``spice/por.spice``.
-Only ``por_core`` is drawn. The others are schematics with estimated wiring
-loads (``por_wires`` and the 2 fF loads inside ``por_out`` and ``por_bod``).
+The block diagram below shows the blocks of ``spice/por.spice``. Every
+block is drawn, and the top level places them (section 10). The runs of
+the whole reset simulate each block as extracted from its layout, and
+``por_wires`` holds the wiring between the blocks as taken from the
+extracted top level.
 
 ::
 
@@ -709,19 +711,49 @@ full width. The model's detector has an inertial response time fitted
 from one dip, so the shortest restarting dip of section 8.3, from the
 transistors, is the figure to use.
 
-10. Layout of the core
-----------------------
+10. Layout
+----------
 
-``layout/por_core.py`` draws the core (mirrors with dummies, the four MIM
-units, the switch and the trigger). ``signoff run signoff/por_core.toml``
-found no DRC error and an LVS match (116 devices, 6 ports), and extracted
-170 fF of wiring on an area of 10,707 um2. The other blocks are schematics
-and are not drawn.
+Each block is drawn by its own KLayout script under ``layout/``, and
+``layout/por.py`` places the four blocks, types the nets between them as
+Metal2 columns in one channel with Metal3 crossings, and rings them with
+vdd on Metal2 and vss on Metal1. The pins ``vdd``, ``vss`` and ``por_n``
+are labelled on metal in the top cell. The table below gives each drawn
+cell's area and extracted wiring, from its own sign-off run, in which DRC
+found no error and LVS matched.
+
+==========  ===================================  =========  ===========  ==============================
+Cell        Matching drawn                       Area um2   Wiring fF    Run
+==========  ===================================  =========  ===========  ==============================
+por_bias    five PMOS units in one row between   619        21           ``signoff run
+            dummies                                                      signoff/por_bias.toml``
+por_core    mirrors with dummies, four MIM       10,707     170          ``signoff run
+            units                                                        signoff/por_core.toml``
+por_bod     pair with its unit at the centre,    28,240     1,546        ``signoff run
+            mirror A B B A, R1 and R2                                    signoff/por_bod.toml``
+            interleaved, rhigh divider
+            interleaved about the tap
+por_out     none                                 3,314      143          ``signoff run
+                                                                         signoff/por_out.toml``
+por         whole IP with its ring,              70,065     2,068        ``signoff run
+            387.4 x 180.9 um                                             signoff/por_top.toml``
+==========  ===================================  =========  ===========  ==============================
+
+The wiring between the blocks, the top's own, is 18 fF on ``nbias``, 10 fF
+on ``bod_n``, 20 fF on ``sch_n`` and on ``dis``, and 5 fF on ``por_n``,
+rounded up (``spice/por_wires.spice``). The floor plan leaves about
+180 x 45 um free over the detector and has not been compacted.
+
+.. figure:: por_layout.png
+
+   Layout of the whole IP in the kit's layer colours, with a 10 um grid and
+   a 40 um scale bar, drawn from ``build/gds/por.gds`` by ``layout/plot.py``.
+   The detector is at the lower left, the core with its four MIM units at
+   the right, the generator under it and the output logic left of it.
 
 .. figure:: por_core_layout.png
 
-   Layout of ``por_core`` in the kit's layer colours, with a 10 um grid,
-   drawn from ``build/gds/por_core.gds``.
+   Layout of ``por_core``, drawn from ``build/gds/por_core.gds``.
 
 11. Limits not met
 ------------------

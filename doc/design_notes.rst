@@ -800,3 +800,125 @@ the own row ``short_drop_assert`` unmeasured: its ``assert_us`` of
 0.00175 us looked to the tool like a figure printed in the wrong unit.
 The fast-drop term does assert within 2 ns there, so the ``dip`` bench
 lists ``assert_us`` under ``as_printed``, and the limit is unchanged.
+
+25. Drawn detector
+------------------
+
+``layout/por_bod.py`` draws the detector in 276.7 x 102.1 um (28,240 um2,
+against the plan's estimate of about 15,000 um2) with 1,546 fF of extracted
+wiring. The pair is one row of dummy, four wide units, the unit device,
+four wide units and dummy. The PMOS mirror stacks are interleaved A B B A
+between dummies. R1 and R2 share one rppd array with a common centroid,
+and the rhigh divider is one array with the units above and below the tap
+interleaved, dummies at both ends, and the tap's unit, the first unit below
+it and the hysteresis unit at the end beside the pair's unit device, so the
+tap runs straight up to the gate strap. The length-weighted centroids of
+the two rhigh groups are 1.5 columns (4.3 um) apart because those three
+units sit at one end. The kit's KLayout PCells draw EXTBlock and nSD on the
+resistors themselves.
+
+DRC failed twice on the way. The PMOS devices of the mirror stood 0.64 um
+apart, which left 0.28 um between their pSD (pSD.b, 5 errors), so one pSD
+box now covers the row. At a 2.8 um rhigh pitch the SalBlock gap was
+0.40 um (Sal.b, 42 errors), and the pitch is now 2.85 um. LVS matched at
+the first run.
+
+The extracted detector asserts a 5 us dip to 0.70 V with 1 us edges
+later than its schematic: 1.42 against 0.92 us at tt (``signoff sim
+signoff/por.toml dip``, detector extracted and the other blocks as
+before). Raising single wire loads of the schematic to their extracted
+values shows the cause: ``pref`` at 65 fF alone gives 1.26 us, ``cmp`` at
+23 fF 1.01 us, the tap 0.93 us. The wiring capacitance of ``pref`` to vss
+and to the tap lets the mirror's Vsg fall in a dip, where its gates alone
+would hold their charge. Moving the pair's ``pref`` bus from Metal2 over
+the row to Metal1 above it halved its coupling to the tap but doubled its
+capacitance to vss (35.8 against 17.7 fF), and gave 1.52 us, so it was
+reverted. The limit is 5 us. Magic reports the rppd units 0.8 % longer
+than the model's effective length, R1 and R2 alike, so R2/R1 is kept.
+
+26. Drawn generator and output logic
+------------------------------------
+
+``layout/por_bias.py`` draws the five PMOS units in one row with a dummy
+at each end, and the NMOS diode at the edge where ``nbias`` leaves
+(618.9 um2, 21.4 fF of wiring). LVS first counted six PMOS devices: the
+left dummy had its gate at vdd and its diffusions at ``stack``. Its gate
+is now tied to ``stack`` too, and the fully shorted dummy is dropped.
+
+The first ``layout/por_out.py`` placed the PMOS row above a channel of 20
+Metal2 tracks and the NMOS row below it, with the five MIMs in a row
+under the block. DRC first found the pSD edge 0.18 um past the PMOS active
+(pSD.i, 22 errors), now 0.30 um. The block was 182 um wide because of the
+40 um NMOS stacks, so neighbouring tracks coupled by 20 to 27 fF (``hold``
+to ``hold_n`` 26.4 fF, ``bod_n`` to ``sch_n`` 27.0 fF, ``dis`` to ``wake``
+25.3 fF), with 35 fF on ``drop`` in all. Every row still held at tt, but
+the fast-drop term no longer caught a 5 us dip to 0.70 V with 100 ns edges
+(1.27 against 0.029 us, the detector caught it instead), and ``por_n``
+reached 4 to 7 % of the supply on the way back from a collapse, against
+0.06 % on the schematic (``signoff sim signoff/por.toml dip``, generator,
+core and output logic extracted).
+
+The block was redrawn as one PMOS row over a short channel of 12 Metal2
+tracks at 0.8 um pitch and one NMOS row under it, cell by cell, with a P
+and an N terminal of the same net joined by one Metal1 line across the
+channel. The long NMOS stacks stand upright under shared poly plates, and
+the MIMs sit over and under the cells they serve. The block is now
+57.5 x 57.6 um (3,314 um2) with 143 fF of wiring, and no two signal nets
+couple by more than 4.4 fF (``hold`` to ``hold_n``, the latch's gate and
+drain lines 0.54 um apart). The first run of the redrawn block had a runt
+at every release: ``por_n`` ran beside ``sch_n`` for 26 um (2.4 fF), and
+its rising edge pushed ``sch_n`` back over the NOR's threshold, so
+``por_n`` pulsed four times within about 8 ns. ``por_n`` now runs alone on
+the lowest track (0.09 fF to ``sch_n``). At tt the 5 us dip to 0.70 V
+with 100 ns edges is asserted after 0.057 us again, and ``por_n`` stays
+under 0.9 % of the supply on the way back from a collapse (``signoff sim
+signoff/por.toml dips``, every block extracted).
+
+27. Drawn top level
+-------------------
+
+``layout/por.py`` reads the four drawn blocks, places the detector and the
+core side by side with the output logic over the detector and the
+generator turned under the core's NMOS master, and types the nets between
+them as Metal2 columns in one channel with Metal3 crossings, inside a vdd
+ring on Metal2 and a vss ring on Metal1. The top is 387.4 x 180.9 um
+(70,065 um2 with the ring, against the plan's estimate of about 30,000
+um2). The blocks alone take 42,880 um2, and the floor plan leaves about
+180 x 45 um free over the detector's left part, where the output logic of
+the first cut lay; it was not compacted. Five things failed on the way.
+Given ``spice/por.spice`` alone as the schematic of ``por``, LVS stopped
+with no ``.subckt por_bias``; the configuration now lists the six files.
+LVS then refused the five ``cparasitic`` loads of ``por_wires`` as ideal
+elements, which the kit's own LVS setup would ignore, so the drawn top is
+compared with ``spice/por_wires_drawn.spice``, an empty ``por_wires``, and
+its extraction carries the real wiring. KLayout would not write the top
+GDS while the blocks' PCell variants shared names (``nmos``, ``cmim``), so
+each block's child cells are renamed after their block. The first floor
+plan put the generator in a notch of the core and the output logic right
+of the core, and neither fitted once the blocks were drawn. ``nbias`` ran
+beside ``dis`` at 1 um pitch and took 5.0 fF from it; 2 um apart it takes
+1.9 fF, and the width at tt did not move. With the redrawn output logic,
+whose ports come in another order, the Metal2 stubs to the channel
+crossed and shorted ``dis``, ``sch_n`` and ``bod_n`` (LVS); the stubs now
+cross the columns on Metal3. The top-level wiring loads in
+``spice/por_wires.spice`` are taken from the extracted top: 18, 10, 20,
+20 and 5 fF on ``nbias``, ``bod_n``, ``sch_n``, ``dis`` and ``por_n``,
+against the estimates of 20, 20, 10, 30 and 10 fF.
+
+28. Planted faults on drawn blocks
+----------------------------------
+
+``hysteresis_unit``, ``hysteresis_polarity`` and ``bias_length`` patched
+the schematics of the detector and the generator. Once those blocks are
+drawn, ``signoff/por.toml`` simulates their extraction, so a faulted
+schematic no longer reaches a run and ``detector_hysteresis`` passed under
+both detector faults (fault runs of ``signoff run signoff/por.toml --only
+faults`` on the detector branch). ``hysteresis_unit`` now writes the
+5.06 um unit in the schematic and in ``layout/por_bod.py`` alike, so LVS
+still matches and the row is judged on the faulted extraction. The
+generator's 0.94 um units cannot be drawn by the same script, whose strip
+then joins ``stack`` to vss (LVS fails on it), so ``bias_length`` and
+``hysteresis_polarity`` stay schematic slips and are caught by LVS of the
+drawn block against its schematic. ``hysteresis_tap`` in
+``signoff/por_bod.toml`` is the layout slip: the switch wired to the
+divider node one unit up, caught by LVS.

@@ -540,8 +540,8 @@ def small(kind, x, w, l, gate, drain, source_rail=True):
 x = SMALL_X + 0.6
 n3 = small("nmos", x, 1, 5, "nb", "nb")
 n2 = small("nmos", n3.active.right + 1.2, 1, 5, "nb", "out2")
-nz1 = small("nmos", n2.active.right + 1.2, 0.4, 10, "nb", None)
-nz0 = small("nmos", nz1.active.right + GAP, 0.4, 10, "nb", "hz", source_rail=False)
+nz1 = small("nmos", n2.active.right + 1.2, 0.5, 10, "nb", None)
+nz0 = small("nmos", nz1.active.right + GAP, 0.5, 10, "nb", "hz", source_rail=False)
 box("metal1", nz1.pads[1].left, N_ROW, nz0.pads[0].right, N_ROW + 0.4)
 nh = small("nmos", nz0.active.right + 1.2, 4, 0.5, "hz", "out2")
 i1n = small("nmos", nh.active.right + 1.2, 0.3, 4, "out2", "ob1")

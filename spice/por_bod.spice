@@ -139,14 +139,15 @@ Xn2    out2  nb    vss   vss sg13_lv_nmos w=1u l=5u ng=1
 * stays low and bod_n would fall near 0.5 V. The 96 fF MIM lifts hz with
 * the ramp and Nh holds out2 low. On slow ramps and in DC hz stays at
 * vss, and Nh's leakage into out2 does not move the trip.
-* Nz sinks about a tenth of the second stage's current (0.4/20 um as
+* Nz sinks about a tenth of the second stage's current (0.5/20 um as
 * two 10 um devices). nb settles with pref, microseconds before cmp,
 * so a full copy released hz early and bod_n fell on ramps that stopped
-* below the trip. At 0.3/20 um hz was still high near 0.3 V on a 1 ms
-* ramp at slow_hot, and bod_n fell there as it let go.
+* below the trip. Too weak a sink leaves hz high near 0.3 V on a 1 ms
+* ramp at slow_hot, and bod_n falls there as it lets go: at 0.3/20 um on
+* the schematic, and at 0.4/20 um once the drawn hz wiring was extracted.
 Xck    hz    vdd   cap_cmim w=8u l=8u
-Xnz0   hz    nb    nz1   vss sg13_lv_nmos w=0.4u l=10u ng=1
-Xnz1   nz1   nb    vss   vss sg13_lv_nmos w=0.4u l=10u ng=1
+Xnz0   hz    nb    nz1   vss sg13_lv_nmos w=0.5u l=10u ng=1
+Xnz1   nz1   nb    vss   vss sg13_lv_nmos w=0.5u l=10u ng=1
 Xnh    out2  hz    vss   vss sg13_lv_nmos w=4u l=0.5u ng=1
 
 * output: out2 is low below the trip, and bod_n high

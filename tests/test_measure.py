@@ -265,9 +265,26 @@ class Dips(unittest.TestCase):
         self.assertAlmostEqual(first["recovery_assert_pct"], 40.0, delta=0.5)
         self.assertAlmostEqual(second["recovery_assert_pct"], 40.0, delta=0.5)
 
-    def test_recovery_not_judged(self):
-        figures = measure.dips(self.case(bumps=(0.2, 0.4), judged=(1, 0)))
+    def test_assertion_and_recovery_not_judged(self):
+        figures = measure.dips(self.case(asserts=(1.0e-6, 2.0e-6), bumps=(0.2, 0.4), judged=(1, 0)))
         self.assertAlmostEqual(figures["recovery_assert_pct"], 20.0, delta=0.5)
+        self.assertAlmostEqual(figures["assert_us"], 1.0, delta=0.1)
+
+    def ignored_second_dip(self, judged):
+        data = self.case(judged=judged)
+        # por_n stays high through the second dip
+        data["v(por_n)"] = [v if t < 5.5e-3 else data["v(vdd)"][index]
+                            for index, (t, v) in enumerate(zip(data["time"], data["v(por_n)"]))]
+        return data
+
+    def test_ignored_dip_not_judged(self):
+        figures = measure.dips(self.ignored_second_dip(judged=(1, 0)))
+        self.assertEqual(figures["runt_free"], 1)
+        self.assertAlmostEqual(figures["assert_us"], 1.0, delta=0.1)
+
+    def test_ignored_dip_judged_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.dips(self.ignored_second_dip(judged=(1, 1)))
 
     def test_runt_in_the_second_dip(self):
         self.assertEqual(measure.dips(self.case(runt=True))["runt_free"], 0)

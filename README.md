@@ -36,17 +36,23 @@ asserts the reset within the dip.
  (rhigh divider, NMOS pair at a current-density ratio of 8, rppd R1 and R2)
 ```
 
-The blocks are hand-written SPICE subcircuits, one a file under `spice/`.
-The core is drawn by `layout/por_core.py`; the other blocks stay schematics.
+The blocks are hand-written SPICE subcircuits, one a file under `spice/`,
+and each is drawn by its own short KLayout script under `layout/`. The top
+level `layout/por.py` places the four blocks, types the wires between them
+and rings them with vdd and vss. The table below gives the area that
+Magic reports for each drawn cell in the sign-off runs of this commit.
 
-| Block | File | Function |
-|---|---|---|
-| `por_bias` | `spice/por_bias.spice` | PMOS with its gate at vss over two NMOS diodes, about 0.60 uA |
-| `por_core` | `spice/por_core.spice` | 10:1 NMOS and PMOS mirrors, four 2.5 pF MIM units, stacked switch, Schmitt trigger; drawn |
-| `por_bod` | `spice/por_bod.spice` | NMOS pair at a current-density ratio of 8 on an rhigh divider tap, rppd R1 and R2, PMOS mirror, second stage, start-up hold, hysteresis by a shorted divider unit |
-| `por_out` | `spice/por_out.spice` | hold latch, clear timer, switch drive `dis` and its supply-following copy `wake`, `por_n = NOR(wake, dis, sch_n)` and buffer, fast-drop term |
-| `por_wires` | `spice/por_wires.spice` | estimated wiring loads of the top level, outside the core |
-| `por` | `spice/por.spice` | top level (vdd, vss, por_n) |
+| Block | File | Function | Layout | Area |
+|---|---|---|---|---|
+| `por_bias` | `spice/por_bias.spice` | PMOS with its gate at vss over two NMOS diodes, about 0.60 uA | `layout/por_bias.py` | 619 um2 |
+| `por_core` | `spice/por_core.spice` | 10:1 NMOS and PMOS mirrors, four 2.5 pF MIM units, stacked switch, Schmitt trigger | `layout/por_core.py` | 10,707 um2 |
+| `por_bod` | `spice/por_bod.spice` | NMOS pair at a current-density ratio of 8 on an rhigh divider tap, rppd R1 and R2, PMOS mirror, second stage, start-up hold, hysteresis by a shorted divider unit | `layout/por_bod.py` | 28,240 um2 |
+| `por_out` | `spice/por_out.spice` | hold latch, clear timer, switch drive `dis` and its supply-following copy `wake`, `por_n = NOR(wake, dis, sch_n)` and buffer, fast-drop term | `layout/por_out.py` | 3,314 um2 |
+| `por_wires` | `spice/por_wires.spice` | wiring loads of the top level, from its extraction | | |
+| `por` | `spice/por.spice` | top level (vdd, vss, por_n) | `layout/por.py` | 70,065 um2, 387.4 x 180.9 um with the ring |
+
+`doc/por_layout.png` shows the whole IP, drawn from `build/gds/por.gds` by
+`layout/plot.py` (`make doc/por_layout.png`).
 
 `model/por.sv` is a real-number SystemVerilog model of the whole reset for
 chip simulations. Its input `vdd` is a real in volts and its output is
