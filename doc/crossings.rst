@@ -9,7 +9,8 @@ Crossings
 -------
 
 CI judges the five locked corners, and five of the crossings below in
-``signoff/por_crossings.toml`` with the detector alone. All ten crossings
+``signoff/por_crossings.toml`` with the detector alone, extracted from its
+layout. All ten crossings
 of the specification's ranges are run outside CI by ``make crossings``,
 which runs the shortest deck of each block (``bench/blocks``) with no
 mismatch. The generator and the core are

@@ -31,25 +31,25 @@ the detector can follow, so dips of any depth are caught within the dip.
 
 - Reset width of 0.83 to 2.05 ms at the five corners of process, supply
   (1.08 to 1.32 V) and temperature (0 to 70 C), on ramps of 10 us and 10 ms
-- Falling trip of 0.81 to 0.96 V and release of at most 1.005 V at the five
-  corners, at 3 sigma of mismatch, untrimmed; 0.796 to 0.983 V for the
-  detector alone at the crossings of the MOS and passive corners, with
-  mismatch
-- Hysteresis of 35 to 42 mV
+- Falling trip of 0.81 to 0.96 V and release of at most 1.007 V at the five
+  corners, at 3 sigma of mismatch, untrimmed; 0.790 to 0.985 V at the
+  crossings of the MOS and passive corners, with mismatch
+- Hysteresis of 36 to 46 mV
 - Output held below 30 % of the supply from 50 mV up, on ramps of 10 us
   and 10 ms
 - A dip to 0.70 V that stays below 0.78 V for 0.8 us restarts the full
   width at the five corners with edges of 100 ns or 1 us, and shorter ones
   are ignored without a partial reset
-- Dips of any depth, from 0.70 V down to 0 V, asserted within 1.3 us of
-  the supply falling below 0.78 V, and within 0.45 us for dips to 0.5 V
+- Dips of any depth, from 0.70 V down to 0 V, asserted within 1.91 us of
+  the supply falling below 0.78 V, and within 0.48 us for dips to 0.5 V
   and below (table in section 5.2)
 - 1.98 uA supply current after release at tt, 1.2 V and 27 C, and up to
-  3.28 uA at the fast corners; 2.38 uA at tt during the delay, as the
+  3.27 uA at the fast corners; 2.40 uA at tt during the delay, as the
   highest 10 us average
 - No false reset under 60 mVpp, 10 MHz supply ripple about 1.08 V
 - No trim and no external parts
-- Delay core drawn and extracted, 10,707 um2
+- Every block drawn and extracted; 387.4 x 180.9 um (70,065 um2) with
+  its supply ring
 
 3. Pins
 -------
@@ -146,31 +146,35 @@ so whatever the supply has fallen to. ``vmem`` follows a supply that
 falls slower than about 0.1 V/us, so slow brown-outs are left to the
 detector. The table below gives the assertion, from the supply falling
 below 0.78 V to ``por_n`` below half the supply, for 5 us dips to each
-depth (``signoff run signoff/por.toml``, ``dip``, own rows
-``dip_assert_depths`` and ``dip_no_runt_depths``, extracted core). A 0
-means that the reset was already asserted when the supply crossed
-0.78 V. Every dip restarted the full width, and ``por_n`` stayed under
-0.84 % of the supply on the way back from 0.5 V.
+depth (``signoff run signoff/por.toml``, bench ``dips``, every block
+extracted; each dip's figure taken from the run's waveforms by
+``judge_dip`` of ``bench/measure.py``). A 0 means that the reset was
+already asserted when the supply crossed 0.78 V. Every dip restarted the
+full width, and ``por_n`` stayed under 5.5 % of the supply on the way
+back from 0.5 V.
 
 =========  ======  ========  =========  ========  ========  =========
 Dip to     Edges   tt        slow_cold  fast_hot  slow_hot  fast_cold
 =========  ======  ========  =========  ========  ========  =========
-0 V        1 us    0.067 us  0.250 us   0         0.163 us  0
-0.2 V      1 us    0.080 us  0.301 us   0         0.194 us  0.005 us
-0.3 V      1 us    0.089 us  0.336 us   0         0.216 us  0.016 us
-0.4 V      1 us    0.102 us  0.381 us   0         0.244 us  0.035 us
-0.5 V      1 us    0.121 us  0.441 us   0         0.283 us  0.067 us
-0.70 V     1 us    0.917 us  1.003 us   0.096 us  0.745 us  0.894 us
-0 V        100 ns  0.015 us  0.036 us   0.002 us  0.027 us  0.004 us
-0.2 V      100 ns  0.017 us  0.042 us   0.001 us  0.032 us  0.004 us
-0.3 V      100 ns  0.018 us  0.046 us   0.001 us  0.035 us  0.004 us
-0.4 V      100 ns  0.019 us  0.052 us   0         0.039 us  0.003 us
-0.5 V      100 ns  0.021 us  0.070 us   0         0.043 us  0.003 us
-0.70 V     100 ns  0.032 us  1.280 us   0         1.139 us  0.002 us
+0 V        1 us    0.090 us  0.271 us   0         0.186 us  0.017 us
+0.2 V      1 us    0.107 us  0.325 us   0         0.222 us  0.032 us
+0.3 V      1 us    0.119 us  0.362 us   0         0.247 us  0.046 us
+0.4 V      1 us    0.135 us  0.411 us   0.003 us  0.279 us  0.068 us
+0.5 V      1 us    0.159 us  0.476 us   0.025 us  0.323 us  0.104 us
+0.70 V     1 us    1.424 us  1.650 us   0.143 us  1.313 us  1.344 us
+0 V        100 ns  0.019 us  0.040 us   0.005 us  0.031 us  0.007 us
+0.2 V      100 ns  0.021 us  0.046 us   0.005 us  0.036 us  0.008 us
+0.3 V      100 ns  0.022 us  0.051 us   0.005 us  0.040 us  0.008 us
+0.4 V      100 ns  0.024 us  0.057 us   0.005 us  0.044 us  0.008 us
+0.5 V      100 ns  0.026 us  0.099 us   0.004 us  0.050 us  0.008 us
+0.70 V     100 ns  0.057 us  1.909 us   0.002 us  1.662 us  0.008 us
 =========  ======  ========  =========  ========  ========  =========
 
-A 300 ns drop to 0 V with 100 ns edges is asserted within 0.036 us at every
-corner, and the full width restarts.
+A 300 ns drop to 0 V with 100 ns edges is asserted within 0.040 us at every
+corner, and the full width restarts. The same runs hold a 5 us dip to
+0.76 V and 1 us dips to 0.70 and 0.76 V with 1 us edges, which restart the
+full width where they are asserted. At slow_cold the extracted detector
+ignores the 1 us dip to 0.76 V, as a dip that short may be ignored.
 
 The term does not answer a fast droop that stays above the trip. Droops to
 1.0 and 0.95 V lasting 5 us, with 1 us and 100 ns edges, gave no reset at
@@ -198,12 +202,13 @@ them.
 6. Electrical characteristics
 -----------------------------
 
-The table below gives the figures of the last full sign-off. Unless a row
-says otherwise they come from ``signoff run signoff/por.toml``, with every
-block a schematic except the core, which is extracted from its layout
-(marked "extracted core"). The sign-off's own table calls these rows met on
-the schematic, but the netlist of each of its runs holds the core as
-extracted by Magic. The trip rows give the 3-sigma bounds about the mean
+The table below gives the figures of the last full sign-off, the CI run of
+this commit. Unless a row says otherwise they come from ``signoff run
+signoff/por.toml``, with every block extracted from its layout by Magic and
+the wiring between the blocks from ``spice/por_wires.spice`` (marked
+"extracted blocks"). The sign-off's own table calls these rows met on the
+schematic, because the output's kit buffer and ``por_wires`` are
+schematics. The trip rows give the 3-sigma bounds about the mean
 of 30 mismatch samples, the dip and core rows the range of their 10
 samples, and the typical value is their mean at tt. The other rows give
 the range over the five corners of the table in section 7 without
@@ -239,46 +244,66 @@ their netlist (section 8).
      - five corners
      -
    * - Falling trip
-     - 0.811
-     - 0.888
+     - 0.807
+     - 0.885
      - 0.963
      - V
-     - 30 seeds at tt, slow_hot and fast_cold, 2 ms ramps
-     - ``trip``
-     - extracted core
+     - 30 seeds at tt in the whole reset, and at slow_hot and fast_cold
+       in the detector alone (``signoff run signoff/por_bod.toml``), 2 ms
+       ramps
+     - ``trip``, ``bod``
+     - extracted blocks
    * - Rising release
-     - 0.846
-     - 0.927
-     - 1.005
+     - 0.844
+     - 0.926
+     - 1.007
      - V
      - as falling trip
-     - ``trip``
-     - extracted core
+     - ``trip``, ``bod``
+     - extracted blocks
    * - Hysteresis
-     - 35.1
-     - 38.9
-     - 42.4
+     - 37.4
+     - 41.5
+     - 44.9
      - mV
      - as falling trip
-     - ``trip``
-     - extracted core
+     - ``trip``, ``bod``
+     - extracted blocks
+   * - Falling trip of the detector alone
+     - 0.868
+     - 0.886
+     - 0.903
+     - V
+     - 30 seeds at tt, 2 ms ramps; 0.824 to 0.947 V at the four other
+       corners without mismatch
+     - ``bod``, ``signoff run signoff/por_bod.toml``
+     - extracted detector
    * - Reset width
      - 0.830
      - 1.23
      - 2.05
      - ms
-     - 10 us and 10 ms ramps; typical at tt on the 10 us ramp, 1.74 ms
-       on the 10 ms ramp
+     - 10 us and 10 ms ramps; typical at tt on the 10 us ramp, 1.73 ms
+       on the 10 ms ramp; within 0.12 us of these with the whole IP
+       extracted (``signoff run signoff/por_top.toml``, extracted top)
      - ``powerup``
-     - extracted core
+     - extracted blocks
    * - Highest ``por_n`` before release
      -
      -
-     - 0.0029
+     - 0.015
      - % of vdd
      - from a supply of 0.5 V up to release, both ramps
      - ``powerup``
-     - extracted core
+     - extracted blocks
+   * - Highest ``por_n`` while ``bod_n`` is asserted, output logic alone
+     -
+     -
+     - 0.0032
+     - % of vdd
+     - from a supply of 0.5 V, 10 us and 10 ms ramps, five corners
+     - ``out``, ``signoff run signoff/por_out.toml``
+     - extracted output logic
    * - Lowest supply from which ``por_n`` is held low
      -
      -
@@ -289,32 +314,32 @@ their netlist (section 8).
      - ``make characterise``
      - schematic
    * - Assertion in a 5 us dip to 0.70 V
-     - 0.86
-     - 0.92
-     - 1.10
+     - 1.38
+     - 1.47
+     - 1.87
      - us
      - from the supply falling below 0.78 V; 10 seeds at tt and at
        slow_cold, 1 us edges
      - ``dip``
-     - extracted core
+     - extracted blocks
    * - Assertion in 5 us dips of any depth
      - 0
      -
-     - 1.28
+     - 1.91
      - us
      - dips to 0, 0.2, 0.3, 0.4, 0.5 and 0.70 V with 100 ns and 1 us
-       edges, five corners; at most 0.44 us for 0.5 V and below (section
+       edges, five corners; at most 0.48 us for 0.5 V and below (section
        5.2)
-     - ``dip``
-     - extracted core
+     - ``dips``
+     - extracted blocks
    * - Assertion in a 300 ns drop to 0 V
-     - 0.002
-     - 0.015
-     - 0.036
+     - 0.005
+     - 0.019
+     - 0.040
      - us
      - 100 ns edges, five corners
-     - ``dip``
-     - extracted core
+     - ``dips``
+     - extracted blocks
    * - Detector response, 100 mV overdrive
      - 1.11
      - 1.56
@@ -338,13 +363,13 @@ their netlist (section 8).
    * - Highest ``por_n`` coming back from a dip
      -
      -
-     - 0.93
+     - 5.50
      - % of vdd
      - from a supply of 0.5 V and the dip's floor up to 1 us before the
        release; 5 us dips of any depth as above and a 300 ns drop to 0
        V, five corners
-     - ``dip``
-     - extracted core
+     - ``dips``
+     - extracted blocks
    * - Assertion after a dip that only touches 0 V
      -
      -
@@ -355,55 +380,55 @@ their netlist (section 8).
      - ``make characterise``
      - schematic
    * - Width after a 5 us dip to 0.70 V
-     - 1.20
-     - 1.23
-     - 1.25
+     - 1.21
+     - 1.24
+     - 1.28
      - ms
      - 10 seeds at tt
      - ``dip``
-     - extracted core
+     - extracted blocks
    * - Width after the dip against power-up
-     - 99.999
-     - 100.000
-     - 100.002
+     - 100.003
+     - 100.004
+     - 100.005
      - %
      - 10 seeds at tt, same run
      - ``dip``
-     - extracted core
+     - extracted blocks
    * - Width after a 1 us dip 0.4 ms into the delay
-     - 100.16
-     - 100.18
+     - 100.17
+     - 100.17
      - 100.22
      - % of power-up width
      - dip to 0.70 V, five corners
      - ``middip``
-     - extracted core
+     - extracted blocks
    * - Lowest ``por_n`` under supply ripple
      - 99.47
      - 99.60
-     - 99.72
+     - 99.71
      - % of vdd
      - 20 us of 60 mVpp, 10 MHz square ripple with 1 ns edges about 1.08
        V
      - ``ripple``
-     - extracted core
+     - extracted blocks
    * - Supply current after release
      - 1.33
      - 1.98
-     - 3.28
+     - 3.27
      - uA
      - typical at tt, 1.2 V, 27 C, the only corner judged; five corners
      - ``iq``
-     - extracted core
+     - extracted blocks
    * - Supply current during the delay
      - 1.53
-     - 2.38
-     - 3.88
+     - 2.40
+     - 4.00
      - uA
      - highest 10 us average from the switch opening to the release;
        typical at tt, the only corner judged; five corners
      - ``iq``
-     - extracted core
+     - extracted blocks
    * - Generator current 20 us after the ramp
      - 100
      - 100
@@ -411,16 +436,16 @@ their netlist (section 8).
      - % of settled
      - both ramps, five corners
      - ``startup``
-     - extracted core
+     - extracted blocks
    * - Supply at the first fall of ``bod_n`` on a rising supply
-     - 0.862
+     - 0.865
      -
      -
      - V
      - detector alone, ramps of 10 us to 1 ms, five corners; on ramps of
        12 to 30 us that stop at 0.75 and 0.80 V, ``bod_n`` never falls
      - ``ramp``
-     - schematic
+     - extracted detector
    * - Core delay
      - 1.039
      - 1.102
@@ -433,12 +458,12 @@ their netlist (section 8).
    * - Model width against the transistors'
      -
      -
-     - 0.88
+     - 0.91
      - %
-     - 10 us ramp, model fitted at each of the five corners; 0.07 % at
+     - 10 us ramp, model fitted at each of the five corners; 0.13 % at
        tt
      - ``model``
-     - model, extracted core
+     - model, extracted blocks
    * - Width spread over corners and ramps
      -
      - 2.47
@@ -447,7 +472,7 @@ their netlist (section 8).
      - longest over shortest reset width; the specification's stretch
        row asks for at most 2
      - ``powerup``
-     - extracted core
+     - extracted blocks
 
 7. Corners and crossings
 ------------------------
@@ -470,19 +495,22 @@ trip depends on both. ``make crossings`` runs the shortest deck of each
 block at ten crossings of the specification's ranges, and ``signoff run
 signoff/por_crossings.toml`` holds the detector alone to the specification's
 brown-out limits at five of them, with 30 seeds at the crossings of the
-highest and the lowest trip. The table below gives the detector's figures
-(schematic).
+highest and the lowest trip. The table below gives the detector's figures,
+from its schematic for the ten crossings and from its extracted layout for
+the seeds.
 
 ==========================================  ==============  ==============  ===============================================
 Figure                                      Ten crossings   With seeds      Run
 ==========================================  ==============  ==============  ===============================================
-Falling trip                                0.808 to 0.969  0.796 to 0.983  ``make crossings``; ``por_crossings.toml`` seeds
-Release, highest                            1.009 V         1.024 V         as above
-Hysteresis                                  34.5 to 42.5    34.0 to 41.9    as above, mV
+Falling trip                                0.808 to 0.969  0.790 to 0.985  ``make crossings``; ``por_crossings.toml`` seeds
+Release, highest                            1.009 V         1.029 V         as above
+Hysteresis                                  34.5 to 42.5    35.9 to 44.3    as above, mV
 Generator current                           0.373 to 0.893                  ``make crossings``, uA
 Leakage into vcap, share of charge current  0.17 to 3.31 %                  ``make crossings``
 ==========================================  ==============  ==============  ===============================================
 
+Without seeds the extracted detector trips at 0.807 to 0.968 V at the five
+crossings of ``signoff/por_crossings.toml``, within 2 mV of its schematic.
 The lowest trip sits at ff MOS with wcs passives (0.808 V at 0 C), where a
 dip to 0.70 V has only about 0.11 V of overdrive for the detector. Section
 8 gives the detector's response and the shortest restarting dips at those
@@ -765,13 +793,13 @@ limit's own conditions.
 - Reset width spread over the five corners and both ramps is 2.47 to 1
   (0.830 ms at fast_cold on the 10 us ramp, 2.05 ms at slow_hot on the
   10 ms ramp), against the specification's stretch row of at most 2 to 1
-  (``powerup``, extracted core). The stretch row gates nothing.
-- The supply current after release is 3.28 uA at fast_hot and 2.82 uA at
-  fast_cold, and its highest 10 us average during the delay is 3.88 and
-  3.50 uA there (``iq``, extracted core; own row ``delay_current`` judges
+  (``powerup``, extracted blocks). The stretch row gates nothing.
+- The supply current after release is 3.27 uA at fast_hot and 2.82 uA at
+  fast_cold, and its highest 10 us average during the delay is 4.00 and
+  3.55 uA there (``iq``, extracted blocks; own row ``delay_current`` judges
   tt only, and ``delay_current_corners`` prints the other corners). The
   specification's 3 uA holds at the typical corner, where the two figures
-  are 1.98 and 2.38 uA, so this is no miss of a row, but a design that
+  are 1.98 and 2.40 uA, so this is no miss of a row, but a design that
   budgets 3 uA at every corner must allow for it.
 
 12. Runs and figures
@@ -784,17 +812,21 @@ with ``layout/plot.py``. ``make plots`` installs matplotlib into
 this file. The table below lists the targets that made the figures of this
 datasheet.
 
-==========================================  ============================================  =====================
+==========================================  ============================================  ======================
 Target or command                           Figures                                       Netlist
-==========================================  ============================================  =====================
-``signoff run signoff/por.toml``            section 6 rows named by bench                 extracted core
+==========================================  ============================================  ======================
+``signoff run signoff/por.toml``            section 6 rows named by bench, section 5.2    extracted blocks
+``signoff run signoff/por_bod.toml``        detector alone, DRC, LVS, area                extracted detector
+``signoff run signoff/por_bias.toml``       generator start-up, DRC, LVS, area            extracted generator
 ``signoff run signoff/por_core.toml``       core delay, DRC, LVS, area                    extracted core
-``signoff run signoff/por_crossings.toml``  detector at five crossings                    schematic
+``signoff run signoff/por_out.toml``        output logic alone, DRC, LVS, area            extracted output logic
+``signoff run signoff/por_top.toml``        reset width, DRC, LVS, area of the whole IP   extracted top
+``signoff run signoff/por_crossings.toml``  detector at five crossings                    extracted detector
 ``make crossings``                          section 7 table, ten crossings                schematic
 ``make characterise``                       section 8, hysteresis and dip figures         schematic
 ``make characterise``, ``iq``               supply current at five corners, earlier       extracted core
-``signoff sim signoff/por.toml powerup``    power-up and width figures                    extracted core
-``signoff sim signoff/por.toml model``      model width against the transistors           model, extracted core
+``signoff sim signoff/por.toml powerup``    power-up and width figures, earlier           extracted core
+``signoff sim signoff/por.toml model``      model width against the transistors, earlier  model, extracted core
 ``make model-records``                      section 9                                     model
 copies of the ``dip`` and ``ripple`` decks  section 5.2, droops and ripple near the trip  extracted core
-==========================================  ============================================  =====================
+==========================================  ============================================  ======================

@@ -919,6 +919,74 @@ still matches and the row is judged on the faulted extraction. The
 generator's 0.94 um units cannot be drawn by the same script, whose strip
 then joins ``stack`` to vss (LVS fails on it), so ``bias_length`` and
 ``hysteresis_polarity`` stay schematic slips and are caught by LVS of the
-drawn block against its schematic. ``hysteresis_tap`` in
+drawn block against its schematic. ``signoff/por.toml``, of kind models,
+takes no LVS check as a fault's catch ("fails = 'lvs' is not a check that
+can catch a fault"), so the two faults moved to ``signoff/por_bias.toml``
+and ``signoff/por_bod.toml``. ``hysteresis_tap`` in
 ``signoff/por_bod.toml`` is the layout slip: the switch wired to the
 divider node one unit up, caught by LVS.
+
+29. Start-up hold of the drawn detector
+---------------------------------------
+
+The first sign-off with every block drawn (``make test`` in the main
+checkout) missed ``ramp_first_fall`` once: on the 1 ms ramp at slow_hot
+``bod_n`` first fell at 0.306 V, the failure that section 22 met on the
+schematic with a weaker ``Nz``. The extracted ``hz`` carries the wiring
+between the MIM's top plate, ``Nz`` and ``Nh``, which holds it high
+longer, as a weaker sink did. ``Nz`` is now 0.5/20 um as two 10 um
+devices, in the schematic and the layout alike. On the next run of
+``signoff sim signoff/por.toml ramp`` at the five corners (every block
+extracted) both ramp rows were met, with the lowest first fall at
+0.865 V (fast_cold, 1 ms), where 0.4/20 um had given 0.865 V as well,
+so the fast corners keep their margin.
+
+30. Short dips ignored by the drawn detector
+--------------------------------------------
+
+On the extracted detector a 1 us dip to 0.76 V with 1 us edges at
+slow_cold gives no reset at all, where the schematic asserted it after
+1.32 us. A dip that short may pass without a reset, and the rows on such
+dips judge runts only, as ``dip_no_runt`` did before. The first ``dips``
+measurement asked every dip of the run for a reset and stopped there
+(``signoff run signoff/por.toml``, ``dips`` at slow_cold, 1 us edges:
+"no reset after dip 9"). The deck now marks the dips whose assertion and
+recovery are judged, the 5 us dips from 0 to 0.70 V and the 300 ns drop,
+and a reset is required only there.
+
+31. Sign-off run time
+---------------------
+
+Before the blocks were drawn, CI took 30 to 36 minutes, most of it in the
+whole reset's configuration: 105 ``dip`` runs of about 72 s and 90
+``trip`` runs of about 44 s under full load, and 5 ``ripple`` runs of
+about 5 minutes. Three changes cut the work without dropping a point or
+a seed:
+
+- The own rows on dips of every depth take all the dips of one edge in
+  one run, 3 ms apart, each in its own window, and give the worst of
+  them (bench ``dips``). One run of 9 dips costs about as much as 6
+  single-dip runs, since the power-up and the release before the first
+  dip are shared. At tt, with the core extracted and the other blocks as
+  schematics, the sequence gave the figures of the single-dip runs
+  within 0.0005 us and 0.0001 ms for each of its 16 dips.
+- The trip bench reads ``bod_n`` of the whole reset, in which no other
+  block acts on the detector, so the 60 seeded runs at slow_hot and
+  fast_cold moved to the detector alone in ``signoff/por_bod.toml``, at
+  about 4 s a run in place of 44 s.
+- The other configurations run beside the whole reset's on two more
+  workers.
+
+The extracted blocks cost more a run than the schematics did: the
+extraction splits each finger into a device of its own (52 MOS devices
+in the detector against 27 in its schematic) and keeps the core's 18
+shorted dummies. In the first run with every block drawn the whole
+reset's runs took 13,545 s of run time in all, of which ``dips`` 4,785,
+``ripple`` 2,426, ``trip`` 2,185, ``dip`` 2,040 and ``middip`` 907, and
+``make test`` took 31 m 53 s on eight workers. The locked rows alone need
+about 8,000 s of run time over all the configurations, about 17 minutes
+on eight workers at best, so the 20 minutes that CI should take cannot be met
+while the own rows on dips, the slow divider tap and the mid-delay dip
+keep their points, corners and seeds. They are kept, and the run time is
+recorded here. The CI run of the commit with the 0.5/20 um ``Nz`` took
+31 m 41 s.

@@ -21,7 +21,8 @@ it names. The table
 below gives each finding with its failing case, its severity, the fix, and
 the covering run. Status is what ``signoff run signoff/por.toml`` showed,
 on the schematic with the extracted core, unless the row names another
-run.
+run. The blocks have since been drawn, and these rows were not read again
+against the drawn IP; section 6 of the datasheet gives its figures.
 
 .. list-table::
    :header-rows: 1
@@ -285,3 +286,13 @@ drawn cell, ``por_core``, which takes the latch output ``dis`` in place of
 ``bod_n``. ``por_out`` takes ``nbias`` for its clear timer, and ``por_bod``
 no longer shares the generator's ``ibod`` tap. These changes were not
 reviewed again outside the design work.
+
+The drawn IP departs from the plan's section 9 in three ways. Its areas
+are larger than the estimates: 28,240 um2 for ``por_bod`` against about
+15,000, 3,314 um2 for ``por_out`` against about 1,500, 619 um2 for
+``por_bias`` against about 300, and 70,065 um2 for the whole IP against
+about 30,000. ``por_out`` holds five MIMs, not four, since the fast-drop
+term added one. The seeded thresholds at slow_hot and fast_cold are
+judged on the detector alone in ``signoff/por_bod.toml`` rather than in
+the whole reset, and the own rows on dips of every depth take all the
+dips of an edge in one run (design notes, section 31).

@@ -65,44 +65,50 @@ chip simulations. Its input `vdd` is a real in volts and its output is
 
 The table below gives what was reached. Unless a row says otherwise, the
 figures come from `signoff run signoff/por.toml` in the CI run of this
-commit, with the blocks as schematics and the core extracted from its
-layout. A row with seeds gives the 3-sigma bounds about the mean of its 30
-or 10 samples, and the others the range over the five corners without
-mismatch. `make crossings` gives its row on the schematic.
+commit, in which every block is simulated as extracted from its layout and
+the wiring between them as `spice/por_wires.spice` gives it from the
+extracted top. A row with seeds gives the 3-sigma bounds about the mean of
+its 30 or 10 samples, and the others the range over the five corners
+without mismatch. `make crossings` and `make characterise` give their rows
+on the schematic.
 
 | Figure | Specification | Reached | Run |
 |---|---|---|---|
-| Reset width, 10 us and 10 ms ramps | 0.3 to 5 ms | 0.83 to 2.05 ms (1.23 and 1.74 ms at tt) | `powerup` |
-| Highest `por_n` before release | at most 30 % of vdd | under 0.003 % | `powerup` |
+| Reset width, 10 us and 10 ms ramps | 0.3 to 5 ms | 0.830 to 2.050 ms (1.232 and 1.735 ms at tt) | `powerup` |
+| Reset width of the whole IP extracted, 10 us and 10 ms ramps | 0.3 to 5 ms | 0.830 to 2.050 ms | `powerup`, `signoff run signoff/por_top.toml`, extracted top |
+| Highest `por_n` before release | at most 30 % of vdd | under 0.015 % | `powerup` |
+| Highest `por_n` while `bod_n` is asserted, output logic alone | at most 30 % of vdd | at most 0.0032 % | `out`, `signoff run signoff/por_out.toml` |
 | Lowest supply from which `por_n` stays under 30 % of vdd | none given | 50 mV, the lowest judged, both ramps, seven corners | `make characterise`, schematic |
-| Highest `por_n` coming back from 5 us dips to 0 to 0.70 V, 100 ns and 1 us edges | at most 30 % of vdd | at most 0.84 % (slow_cold, 0.2 V, 100 ns edges) | `dip` |
-| Highest `por_n` coming back from a 300 ns drop to 0 V, 100 ns edges | at most 30 % of vdd | at most 0.93 % (slow_cold) | `dip` |
-| Falling trip, 30 seeds at tt | 0.78 to 1.00 V | 0.872 to 0.903 V | `trip` |
-| Falling trip, 30 seeds at slow_hot and fast_cold | 0.78 to 1.00 V | 0.811 to 0.962 V | `trip` |
-| Release, 30 seeds at tt, slow_hot and fast_cold | at most 1.04 V | at most 1.004 V (slow_hot) | `trip` |
-| Hysteresis, 30 seeds at tt, slow_hot and fast_cold | 30 to 120 mV | 35.1 to 42.4 mV | `trip` |
-| Hysteresis of the detector alone | 30 to 120 mV | 34.6 to 42.6 mV | `bod` |
-| Supply at the first fall of `bod_n` on 10 us to 1 ms ramps, detector alone | at least 0.78 V (own row) | at least 0.862 V (fast_cold, 1 ms) | `ramp`, schematic |
-| Time `bod_n` is low on 12 to 30 us ramps that stop at 0.75 and 0.80 V, detector alone | none (own row) | 0 ns | `ramp`, schematic |
-| Falling trip of the detector alone at five crossings | 0.78 to 1.00 V | 0.808 to 0.968 V | `bod`, `signoff run signoff/por_crossings.toml`, schematic |
-| Falling trip of the detector alone, 30 seeds at ss_bcs_hot, ff_wcs_cold and ff_wcs_hot | 0.78 to 1.00 V | 0.796 to 0.983 V | `bod`, `signoff run signoff/por_crossings.toml`, schematic |
-| Release of the detector alone at five crossings and with their seeds | at most 1.04 V | at most 1.024 V (ss_bcs_hot, seeds) | `bod`, `signoff run signoff/por_crossings.toml`, schematic |
-| Hysteresis of the detector alone at five crossings and with their seeds | 30 to 120 mV | 34.0 to 41.9 mV | `bod`, `signoff run signoff/por_crossings.toml`, schematic |
+| Highest `por_n` coming back from 5 us dips to 0 to 0.70 V, 100 ns and 1 us edges | at most 30 % of vdd | at most 3.26 % (slow_cold, 0.2 V, 100 ns edges) | `dips` |
+| Highest `por_n` coming back from a 300 ns drop to 0 V, 100 ns edges | at most 30 % of vdd | at most 5.50 % (slow_cold) | `dips` |
+| Falling trip, 30 seeds at tt | 0.78 to 1.00 V | 0.868 to 0.901 V | `trip` |
+| Falling trip of the detector alone, 30 seeds at tt | 0.78 to 1.00 V | 0.868 to 0.903 V | `bod`, `signoff run signoff/por_bod.toml` |
+| Falling trip of the detector alone at the four other corners | 0.78 to 1.00 V (own row) | 0.824 to 0.947 V | `bod`, `signoff run signoff/por_bod.toml` |
+| Falling trip of the detector alone, 30 seeds at slow_hot and fast_cold | 0.78 to 1.00 V | 0.807 to 0.963 V | `bod`, `signoff run signoff/por_bod.toml` |
+| Release, 30 seeds at tt, and of the detector alone at slow_hot and fast_cold | at most 1.04 V | at most 1.007 V (slow_hot) | `trip`; `bod`, `signoff run signoff/por_bod.toml` |
+| Hysteresis, 30 seeds at tt, and of the detector alone at slow_hot and fast_cold | 30 to 120 mV | 37.4 to 44.9 mV | as above |
+| Hysteresis of the detector alone | 30 to 120 mV | 36.5 to 45.6 mV | `bod` |
+| Supply at the first fall of `bod_n` on 10 us to 1 ms ramps, detector alone | at least 0.78 V (own row) | at least 0.865 V (fast_cold, 1 ms) | `ramp` |
+| Time `bod_n` is low on 12 to 30 us ramps that stop at 0.75 and 0.80 V, detector alone | none (own row) | 0 ns | `ramp` |
+| Falling trip of the detector alone at five crossings | 0.78 to 1.00 V | 0.807 to 0.968 V | `bod`, `signoff run signoff/por_crossings.toml` |
+| Falling trip of the detector alone, 30 seeds at ss_bcs_hot, ff_wcs_cold and ff_wcs_hot | 0.78 to 1.00 V | 0.790 to 0.985 V | `bod`, `signoff run signoff/por_crossings.toml` |
+| Release of the detector alone at five crossings and with their seeds | at most 1.04 V | at most 1.029 V (ss_bcs_hot, seeds) | `bod`, `signoff run signoff/por_crossings.toml` |
+| Hysteresis of the detector alone at five crossings and with their seeds | 30 to 120 mV | 35.9 to 44.6 mV | `bod`, `signoff run signoff/por_crossings.toml` |
 | Falling trip and release at all ten crossings, no mismatch | 0.78 to 1.00 V, at most 1.04 V | 0.808 to 0.969 V, at most 1.009 V | `make crossings`, schematic |
-| Assertion in a 5 us dip to 0.70 V, 10 seeds | at most 5 us | 0.86 to 0.98 us at tt, 0.91 to 1.10 us at slow_cold | `dip` |
-| Assertion in 5 us dips to 0, 0.2, 0.3, 0.4, 0.5 and 0.70 V, 100 ns and 1 us edges | at most 5 us | at most 1.28 us (slow_cold, 0.70 V, 100 ns edges); at most 0.44 us for 0.5 V and below | `dip` |
-| Assertion in a 300 ns drop to 0 V, 100 ns edges | at most 5 us | at most 0.036 us (slow_cold) | `dip` |
-| Width after the dip, 10 seeds | 0.3 to 5 ms | 1.20 to 1.25 ms | `dip`, tt |
-| Width after the dip against power-up, 10 seeds | at least 90 % | 99.999 to 100 % | `dip`, tt |
-| Full width after 1 and 5 us dips to 0.70 and 0.76 V, after 5 us dips to 0 to 0.70 V with 100 ns and 1 us edges, and after a 300 ns drop to 0 V | no runt | no runt in 85 runs | `dip`, five corners |
-| Width after a 1 us dip in the middle of the delay | at least 90 % | 100.16 to 100.22 % | `middip` |
-| Lowest `por_n` under 60 mVpp ripple | at least 70 % | 99.47 to 99.72 % | `ripple` |
+| Assertion in a 5 us dip to 0.70 V, 10 seeds | at most 5 us | 1.38 to 1.56 us at tt, 1.57 to 1.87 us at slow_cold | `dip` |
+| Assertion in 5 us dips to 0, 0.2, 0.3, 0.4, 0.5 and 0.70 V, 100 ns and 1 us edges | at most 5 us | at most 1.91 us (slow_cold, 0.70 V, 100 ns edges); at most 0.48 us for 0.5 V and below | `dips` |
+| Assertion in a 300 ns drop to 0 V, 100 ns edges | at most 5 us | at most 0.040 us (slow_cold) | `dips` |
+| Width after the dip, 10 seeds | 0.3 to 5 ms | 1.21 to 1.28 ms | `dip`, tt |
+| Width after the dip against power-up, 10 seeds | at least 90 % | 100.003 to 100.005 % | `dip`, tt |
+| Full width after 5 us dips to 0 to 0.76 V, 1 us dips to 0.70 and 0.76 V and a 300 ns drop to 0 V | no runt | no runt in 80 dips | `dips`, five corners |
+| Width after a 1 us dip in the middle of the delay | at least 90 % | 100.17 to 100.22 % | `middip` |
+| Lowest `por_n` under 60 mVpp ripple | at least 70 % | 99.47 to 99.71 % | `ripple` |
 | Supply current after release | at most 3 uA | 1.98 uA | `iq`, tt |
-| Supply current during the delay, highest 10 us average | at most 3 uA (own row, tt) | 2.38 uA at tt; 1.53 to 3.88 uA at the other corners (printed, over 3 uA at fast_hot and fast_cold) | `iq` |
-| Generator current 20 us after the ramp | at least 90 % | 100 % | `startup` |
+| Supply current during the delay, highest 10 us average | at most 3 uA (own row, tt) | 2.40 uA at tt; 1.53 to 4.00 uA at the other corners (printed, over 3 uA at fast_hot and fast_cold) | `iq` |
+| Generator current 20 us after the ramp | at least 90 % | 100 % | `startup`; `signoff run signoff/por_bias.toml` |
 | Core delay, 10 seeds at each corner | 0.3 to 5 ms | 1.039 to 1.124 ms | `core`, `signoff run signoff/por_core.toml` |
-| Core layout | DRC and LVS clean | 0 errors, match, 10,707 um2, 170 fF wiring | `signoff run signoff/por_core.toml` |
-| Model width against the transistors', 10 us ramp | within 15 % | 0.07 to 0.88 % | `model`, model against the extracted core |
+| Layouts of the four blocks and the top | DRC and LVS clean | 0 errors and a match in each, areas in section 1 | each block's configuration and `signoff/por_top.toml` |
+| Model width against the transistors', 10 us ramp | within 15 % | 0.13 to 0.91 % | `model`, model against the extracted blocks |
 | Failed checks of the model testbench | none | 0 of 23 | `model_tb`, model |
 | Width spread over corners and ramps (stretch) | at most 2 to 1 | 2.47 to 1 | `powerup` |
 
@@ -110,31 +116,37 @@ No run stops in ngspice. The configurations set `trtol=0.02`, without
 which runs stopped with "timestep too small" at a regenerative transition:
 about half of them at the default tolerance, and one of 170 at 0.05
 (`doc/design_notes.rst`, sections 7 and 17).
-Four planted faults are caught: two on the detector's hysteresis
-(`detector_hysteresis`), the generator's PMOS drawn a tenth as long
-(`reset_width`), and the core's mirror units drawn wider (LVS of
-`por_core`). Every row of `signoff/por.toml` is met. `signoff/pending`
-lists what is still open, all of it not built yet: the drawn detector,
-generator, output logic and top level with their own configurations, and
+Five planted faults are caught: the detector's hysteresis unit written
+short in its schematic and layout alike (`detector_hysteresis`), the
+hysteresis switch wired one divider unit up in the layout, the switch's
+gate on the wrong net in the schematic, and the generator's PMOS written a
+tenth as long in the schematic (LVS of the drawn detector and generator),
+and the core's mirror units drawn wider (LVS of `por_core`). Every row of
+every configuration is met. `signoff/pending` lists what is still open:
 the brown-out trim (plan, section 10). The supply current during the
 delay is printed at the four corners other than tt and is over 3 uA at
 fast_hot and fast_cold, where the specification gives no figure
-(`doc/datasheet.rst`, section 11).
+(`doc/datasheet.rst`, section 11). CI took 31 m 41 s on eight workers
+in the run of this commit, against the 20 minutes it should take; the own
+rows on dips keep their points, corners and seeds (`doc/design_notes.rst`,
+section 31).
 
 ## 3. Sign-off
 
 The project needs the `signoff` command, which is installed on the machine.
-`signoff run signoff/por.toml` runs every bench of the whole reset at the
-five corners and with its mismatch seeds, and holds each figure to the
-locked limits in `signoff/por.limits.toml`. `signoff run
-signoff/por_core.toml` checks the drawn core (DRC, LVS, extraction) and its
-delay against `signoff/por_core.limits.toml`. `signoff run
-signoff/por_crossings.toml`, the project's own configuration, holds the
-detector alone to the specification's brown-out limits at five crossings
-of the MOS corner against the passives' corner, with mismatch seeds at
-the crossings of the highest and the lowest trip. Only a run that ends in
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is
-listed in `signoff/pending`.
+Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that every failure is listed in `signoff/pending`. `make test` runs every
+configuration found under `signoff/`, which the table below lists.
+
+| Configuration | Judges | Netlist |
+|---|---|---|
+| `signoff/por.toml` | every bench of the whole reset at the five corners and with its mismatch seeds, against `signoff/por.limits.toml` and the project's own rows | every block extracted from its layout, top-level wiring from `spice/por_wires.spice` |
+| `signoff/por_bod.toml` | DRC, LVS and extraction of the detector; its falling trip with 30 seeds at tt, at the four other corners, and with 30 seeds at slow_hot and fast_cold | extracted detector |
+| `signoff/por_bias.toml` | DRC, LVS and extraction of the generator; its start-up on both ramps | extracted generator and core |
+| `signoff/por_core.toml` | DRC, LVS and extraction of the delay core; its delay | extracted core |
+| `signoff/por_out.toml` | DRC, LVS and extraction of the output logic; `por_n` while `bod_n` is asserted, bench `out` | extracted output logic |
+| `signoff/por_top.toml` | DRC, LVS and extraction of the whole IP; the reset width on both ramps | extracted top |
+| `signoff/por_crossings.toml` | the detector alone at five crossings of the MOS and passive corners, with seeds at the highest and the lowest trip | extracted detector |
 
 ## 4. Use
 
@@ -143,7 +155,7 @@ Two commands set up a fresh machine and run the work:
 | Command | Action |
 |---|---|
 | `make powerup` | installs what is missing, then runs the power-up bench at tt on both ramps |
-| `make test` | installs what is missing, then runs the unit tests, builds the core's GDS, runs its own rule checks and `signoff run` of the three configurations |
+| `make test` | installs what is missing, then runs the unit tests, builds every GDS, runs the own rule checks on each and `signoff run` of every configuration under `signoff/` |
 
 Other targets stay out of CI. `make blocks` runs the block decks under
 `bench/blocks` at the five corners, `make crossings` at the crossings of
@@ -151,8 +163,8 @@ the corner ranges, and `make solver-stop` runs the kept decks that stop in
 ngspice. `make characterise` runs the datasheet's transistor-level tables,
 `make model-records` the model's records against ramp and dip, and
 `make plots` redraws the datasheet's pictures (it installs matplotlib
-under `build/pylib` for itself). `make layout` builds
-`build/gds/por_core.gds`. `.ci/run` is the CI entry and runs `make test`.
+under `build/pylib` for itself). `make layout` builds every GDS under
+`build/gds`, and `make rules` runs `layout/rules.py` on each. `.ci/run` is the CI entry and runs `make test`.
 The tools are ngspice, KLayout's Python module, Icarus Verilog for the
 model and the `signoff` command, and `.ci/install` installs the first
 three where they are missing.
