@@ -126,10 +126,10 @@ every configuration is met. `signoff/pending` lists what is still open:
 the brown-out trim (plan, section 10). The supply current during the
 delay is printed at the four corners other than tt and is over 3 uA at
 fast_hot and fast_cold, where the specification gives no figure
-(`doc/datasheet.rst`, section 11). CI took 31 m 41 s on eight workers
-in the run of this commit, against the 20 minutes it should take; the own
-rows on dips keep their points, corners and seeds (`doc/design_notes.rst`,
-section 31).
+(`doc/datasheet.rst`, section 11). CI took 31 m 41 s and 29 m 33 s on
+eight workers in its two runs with every block drawn, against the 20
+minutes it should take; the own rows on dips keep their points, corners
+and seeds (`doc/design_notes.rst`, section 31).
 
 ## 3. Sign-off
 
