@@ -5,7 +5,7 @@
 """Reads the table that a bench deck writes with wrdata and prints figures.
 
 Usage: measure.py BENCH FILE, where BENCH is powerup, trip, dip, dips, middip,
-ripple, iq, startup or out.  A relative FILE is taken in $SIGNOFF_DIR when that is set.
+ripple, iq, startup, out or window.  A relative FILE is taken in $SIGNOFF_DIR when that is set.
 Exits non-zero on a missing, garbled or incomplete waveform.
 """
 
@@ -25,6 +25,10 @@ WIDTH_MAX = 5e-3
 
 # averaging window of the supply current during the delay, in seconds
 DELAY_WINDOW = 10e-6
+
+# ramps and shortest hold of the window bench
+WINDOW_HOLDS = 3
+WINDOW_HOLD = 4e-3
 
 
 class MeasureError(Exception):
@@ -390,6 +394,40 @@ def out(data):
     return figures
 
 
+def hysteresis_window(data):
+    """Highest por_n on ramps that stop between the falling trip and the
+    release, which v(trip) and v(release) hold.
+
+    Each hold runs from the supply's rise through 0.5 V to its next fall
+    through 0.5 V, or to the end, and must sit inside the window."""
+    time = data["time"]
+    supply = data["v(vdd)"]
+    por = data["v(por_n)"]
+    trip, release = data["v(trip)"][-1], data["v(release)"][-1]
+    if not 0.5 < trip < release:
+        raise MeasureError(f"no window between a trip of {trip:g} V and a release of {release:g} V")
+
+    half = [0.5] * len(time)
+    ups = crossings(time, supply, half, "rise")
+    downs = crossings(time, supply, half, "fall")
+    if len(ups) != WINDOW_HOLDS:
+        raise MeasureError(f"{len(ups)} ramps through 0.5 V, {WINDOW_HOLDS} expected")
+    for up in ups:
+        ends = [moment for moment in downs if moment > up]
+        end = ends[0] if ends else time[-1]
+        if end - up < WINDOW_HOLD * 0.99:
+            raise MeasureError(f"supply held {1e3 * (end - up):.3f} ms from {1e3 * up:.3f} ms, "
+                               f"{1e3 * WINDOW_HOLD:g} ms expected")
+        level = value_at(time, supply, end - 1e-6)
+        if not trip < level < release:
+            raise MeasureError(f"supply at {level:g} V before {1e3 * end:.3f} ms, "
+                               f"outside the window of {trip:g} to {release:g} V")
+
+    # every sample with the supply at 0.5 V or above
+    shares = [p / v for p, v in zip(por, supply) if v >= 0.5]
+    return {"assert_pct": 100.0 * max(shares)}
+
+
 BENCHES = {
     "powerup": (powerup, ["v(vdd)", "v(bod_n)", "v(por_n)"]),
     "trip": (trip, ["v(vdd)", "v(bod_n)"]),
@@ -400,6 +438,7 @@ BENCHES = {
     "iq": (iq, ["v(vdd)", "v(por_n)", "v(dis)", "i(vmeter)"]),
     "startup": (startup, ["v(ramp)", "i(vmeter)"]),
     "out": (out, ["v(vdd)", "v(bod_n)", "v(sch_n)", "v(por_n)"]),
+    "window": (hysteresis_window, ["v(vdd)", "v(por_n)", "v(trip)", "v(release)"]),
 }
 
 

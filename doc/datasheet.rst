@@ -31,16 +31,17 @@ the detector can follow, so dips of any depth are caught within the dip.
 
 - Reset width of 0.83 to 2.05 ms at the five corners of process, supply
   (1.08 to 1.32 V) and temperature (0 to 70 C), on ramps of 10 us and 10 ms
-- Falling trip of 0.81 to 0.96 V and release of at most 1.007 V at the five
-  corners, at 3 sigma of mismatch, untrimmed; 0.790 to 0.985 V at the
+- Falling trip of 0.81 to 0.96 V and release of at most 1.002 V at the five
+  corners, at 3 sigma of mismatch, untrimmed; 0.793 to 0.980 V at the
   crossings of the MOS and passive corners, with mismatch
 - Hysteresis of 36 to 46 mV
 - Output held below 30 % of the supply from 50 mV up, on ramps of 10 us
-  and 10 ms
+  and 10 ms, and on ramps of 1 us and 10 us that stop between the falling
+  trip and the release
 - A dip to 0.70 V that stays below 0.78 V for 0.8 us restarts the full
   width at the five corners with edges of 100 ns or 1 us, and shorter ones
   are ignored without a partial reset
-- Dips of any depth, from 0.70 V down to 0 V, asserted within 1.91 us of
+- Dips of any depth, from 0.70 V down to 0 V, asserted within 1.93 us of
   the supply falling below 0.78 V, and within 0.48 us for dips to 0.5 V
   and below (table in section 5.2)
 - 1.98 uA supply current after release at tt, 1.2 V and 27 C, and up to
@@ -48,7 +49,7 @@ the detector can follow, so dips of any depth are caught within the dip.
   highest 10 us average
 - No false reset under 60 mVpp, 10 MHz supply ripple about 1.08 V
 - No trim and no external parts
-- Every block drawn and extracted; 387.4 x 180.9 um (70,065 um2) with
+- Every block drawn and extracted; 390.0 x 180.9 um (70,535 um2) with
   its supply ring
 
 3. Pins
@@ -123,6 +124,22 @@ release threshold to the rise of ``por_n``.
 On the 10 ms ramp the width is longer. The supply is still rising through
 most of the delay, and the width is longer at a lower supply (section 8.4).
 
+A supply that rises faster than the detector's mirror can follow meets a
+start-up hold in ``por_bod``. A 96 fF MIM from the supply lifts ``hz``
+while the supply rises fast. ``hz`` holds the second stage's output low,
+and through an inverter it turns on a PMOS that pulls the mirror's gate
+``pref`` down, so that the mirror overdrives ``cmp`` and the comparator
+settles from the side that keeps the reset. A small copy of the second
+stage's current discharges ``hz`` once the supply stops rising. A fast ramp
+that stops between the falling trip and the release therefore keeps the
+reset asserted. On 1 us and 10 us ramps at the five corners ``por_n``
+stayed below 0.26 % of the supply for 4 ms, also where the supply came
+back into the window after 10 us or 1 ms at 0 V (``window``, extracted
+blocks). The extracted detector alone kept ``bod_n`` high for 150 us on
+ramps of 0.3 us to 2 ms that stop from 0.1 to 0.95 of the way from its
+trip to its release, at the five corners (runs by hand, design notes,
+section 32).
+
 5.2 Brown-out and dips
 ~~~~~~~~~~~~~~~~~~~~~~
 
@@ -161,13 +178,13 @@ Dip to     Edges   tt        slow_cold  fast_hot  slow_hot  fast_cold
 0.3 V      1 us    0.119 us  0.362 us   0         0.247 us  0.046 us
 0.4 V      1 us    0.135 us  0.411 us   0.003 us  0.279 us  0.068 us
 0.5 V      1 us    0.159 us  0.476 us   0.025 us  0.323 us  0.104 us
-0.70 V     1 us    1.424 us  1.650 us   0.143 us  1.313 us  1.344 us
+0.70 V     1 us    1.445 us  1.674 us   0.143 us  1.335 us  1.364 us
 0 V        100 ns  0.019 us  0.040 us   0.005 us  0.031 us  0.007 us
 0.2 V      100 ns  0.021 us  0.046 us   0.005 us  0.036 us  0.008 us
 0.3 V      100 ns  0.022 us  0.051 us   0.005 us  0.040 us  0.008 us
 0.4 V      100 ns  0.024 us  0.057 us   0.005 us  0.044 us  0.008 us
 0.5 V      100 ns  0.026 us  0.099 us   0.004 us  0.050 us  0.008 us
-0.70 V     100 ns  0.057 us  1.909 us   0.002 us  1.662 us  0.008 us
+0.70 V     100 ns  0.057 us  1.932 us   0.002 us  1.683 us  0.008 us
 =========  ======  ========  =========  ========  ========  =========
 
 A 300 ns drop to 0 V with 100 ns edges is asserted within 0.040 us at every
@@ -244,9 +261,9 @@ their netlist (section 8).
      - five corners
      -
    * - Falling trip
-     - 0.807
+     - 0.810
      - 0.885
-     - 0.963
+     - 0.957
      - V
      - 30 seeds at tt in the whole reset, and at slow_hot and fast_cold
        in the detector alone (``signoff run signoff/por_bod.toml``), 2 ms
@@ -254,25 +271,25 @@ their netlist (section 8).
      - ``trip``, ``bod``
      - extracted blocks
    * - Rising release
-     - 0.844
+     - 0.848
      - 0.926
-     - 1.007
+     - 1.002
      - V
      - as falling trip
      - ``trip``, ``bod``
      - extracted blocks
    * - Hysteresis
-     - 37.4
-     - 41.5
-     - 44.9
+     - 37.6
+     - 41.3
+     - 44.8
      - mV
      - as falling trip
      - ``trip``, ``bod``
      - extracted blocks
    * - Falling trip of the detector alone
-     - 0.868
-     - 0.886
-     - 0.903
+     - 0.871
+     - 0.884
+     - 0.898
      - V
      - 30 seeds at tt, 2 ms ramps; 0.824 to 0.947 V at the four other
        corners without mismatch
@@ -296,6 +313,16 @@ their netlist (section 8).
      - from a supply of 0.5 V up to release, both ramps
      - ``powerup``
      - extracted blocks
+   * - Highest ``por_n`` on ramps that stop in the hysteresis window
+     -
+     -
+     - 0.26
+     - % of vdd
+     - 1 us and 10 us ramps from 0 V to 0.9 of the way from the corner's
+       falling trip to its release, then after 10 us and 1 ms at 0 V to
+       0.5 and 0.1 of the way, each held 4 ms; five corners
+     - ``window``
+     - extracted blocks
    * - Highest ``por_n`` while ``bod_n`` is asserted, output logic alone
      -
      -
@@ -314,9 +341,9 @@ their netlist (section 8).
      - ``make characterise``
      - schematic
    * - Assertion in a 5 us dip to 0.70 V
-     - 1.38
-     - 1.47
-     - 1.87
+     - 1.40
+     - 1.46
+     - 1.78
      - us
      - from the supply falling below 0.78 V; 10 seeds at tt and at
        slow_cold, 1 us edges
@@ -325,7 +352,7 @@ their netlist (section 8).
    * - Assertion in 5 us dips of any depth
      - 0
      -
-     - 1.91
+     - 1.93
      - us
      - dips to 0, 0.2, 0.3, 0.4, 0.5 and 0.70 V with 100 ns and 1 us
        edges, five corners; at most 0.48 us for 0.5 V and below (section
@@ -388,9 +415,9 @@ their netlist (section 8).
      - ``dip``
      - extracted blocks
    * - Width after the dip against power-up
+     - 100.002
+     - 100.002
      - 100.003
-     - 100.004
-     - 100.005
      - %
      - 10 seeds at tt, same run
      - ``dip``
@@ -398,7 +425,7 @@ their netlist (section 8).
    * - Width after a 1 us dip 0.4 ms into the delay
      - 100.17
      - 100.17
-     - 100.22
+     - 100.21
      - % of power-up width
      - dip to 0.70 V, five corners
      - ``middip``
@@ -458,9 +485,9 @@ their netlist (section 8).
    * - Model width against the transistors'
      -
      -
-     - 0.91
+     - 0.92
      - %
-     - 10 us ramp, model fitted at each of the five corners; 0.13 % at
+     - 10 us ramp, model fitted at each of the five corners; 0.14 % at
        tt
      - ``model``
      - model, extracted blocks
@@ -502,9 +529,9 @@ the seeds.
 ==========================================  ==============  ==============  ===============================================
 Figure                                      Ten crossings   With seeds      Run
 ==========================================  ==============  ==============  ===============================================
-Falling trip                                0.808 to 0.969  0.790 to 0.985  ``make crossings``; ``por_crossings.toml`` seeds
-Release, highest                            1.009 V         1.029 V         as above
-Hysteresis                                  34.5 to 42.5    35.9 to 44.3    as above, mV
+Falling trip                                0.808 to 0.969  0.793 to 0.980  ``make crossings``; ``por_crossings.toml`` seeds
+Release, highest                            1.009 V         1.023 V         as above
+Hysteresis                                  34.5 to 42.5    36.1 to 44.1    as above, mV
 Generator current                           0.373 to 0.893                  ``make crossings``, uA
 Leakage into vcap, share of charge current  0.17 to 3.31 %                  ``make crossings``
 ==========================================  ==============  ==============  ===============================================
@@ -691,9 +718,9 @@ output ``por_n``. Its parameters are fitted at each corner by the sign-off
 bench ``model`` from short decks of the blocks (generator current at
 1.08, 1.2 and 1.32 V, charging current and capacitance, trigger
 thresholds, detector thresholds and response). On the 10 us ramp its
-width is within 0.07 to 0.88 % of the transistors' at the five corners
+width is within 0.14 to 0.92 % of the transistors' at the five corners
 (``signoff run signoff/por.toml``, bench ``model``, against the extracted
-core). On the 10 ms ramp it was within -1.3 to +3.1 % (against
+blocks). On the 10 ms ramp it was within -1.3 to +3.1 % (against
 ``signoff sim signoff/por.toml powerup --at ramp=1e-2``), on the circuit
 before the changes of the design notes, sections 21 to 23. Below 0.5 V
 the model holds ``por_n`` low and loses its logic state, so a collapse
@@ -757,14 +784,14 @@ por_bias    five PMOS units in one row between   619        21           ``signo
             dummies                                                      signoff/por_bias.toml``
 por_core    mirrors with dummies, four MIM       10,707     170          ``signoff run
             units                                                        signoff/por_core.toml``
-por_bod     pair with its unit at the centre,    28,240     1,546        ``signoff run
+por_bod     pair with its unit at the centre,    28,505     1,563        ``signoff run
             mirror A B B A, R1 and R2                                    signoff/por_bod.toml``
             interleaved, rhigh divider
             interleaved about the tap
 por_out     none                                 3,314      143          ``signoff run
                                                                          signoff/por_out.toml``
-por         whole IP with its ring,              70,065     2,068        ``signoff run
-            387.4 x 180.9 um                                             signoff/por_top.toml``
+por         whole IP with its ring,              70,535     2,086        ``signoff run
+            390.0 x 180.9 um                                             signoff/por_top.toml``
 ==========  ===================================  =========  ===========  ==============================
 
 The wiring between the blocks, the top's own, is 18 fF on ``nbias``, 10 fF

@@ -990,3 +990,96 @@ while the own rows on dips, the slow divider tap and the mid-delay dip
 keep their points, corners and seeds. They are kept, and the run time is
 recorded here. The CI run of the commit with the 0.5/20 um ``Nz`` took
 31 m 41 s.
+
+32. Reset released on fast ramps that stop in the hysteresis window
+-------------------------------------------------------------------
+
+A 10 us ramp from 0 V to 0.862 V at fast_hot, between the falling trip
+(0.832 V) and the release (0.865 V), let ``bod_n`` fall 15.2 us after the
+ramp started, and ``por_n`` rose at 1.523 ms with the supply still at
+0.862 V (a development copy of the ``window`` deck, every block
+extracted). The detector alone on its schematic shows the cause, on a
+10 us ramp to 0.850 V at fast_hot. ``pref`` had settled by 12 us, but
+``cmp`` was still climbing towards it on a few nA (0.39 against 0.61 V at
+14 us) when the start-up hold let ``out2`` go (``hz`` 0.25 V at 14 us,
+0.07 V at 16 us). ``out2`` rose, ``bod_n`` fell and ``Xhys`` opened, which
+moved the tap up by 4.2 % of the supply. The pair then read the supply as
+above its falling trip, so the hysteresis kept the early decision. No
+bench stopped a fast ramp inside the window. ``ramp`` stops at 0.75 and
+0.80 V, below every trip, and the power-up rows ramp to the full supply.
+
+The own row ``window_asserted`` (bench ``window``) ramps the whole reset
+from 0 V in 1 or 10 us to 0.9 of the way from the corner's falling trip to
+its release, then after a 100 ns fall and 10 us at 0 V to half of the way,
+and after 1 ms at 0 V to a tenth, each held for 4 ms. It takes the highest
+``por_n`` as a share of the supply above 0.5 V. A second detector on a
+supply of its own measures the corner's trip and release at 0.1 mV/us
+first, in the same run. On the circuit before the fix (``signoff sim
+signoff/por.toml window``, every block extracted) the row read 101.1 % at
+tt, 100.4 % at fast_hot and 100.6 % at fast_cold on both ramps, and at
+most 0.26 % at slow_cold and slow_hot.
+
+The fix makes the unsettled comparator read a supply below the trip. While
+``hz`` is high, a pull-down on ``pref`` turns the mirror on hard, so it
+overdrives ``cmp`` and the comparator settles from the reset side, however
+long it takes. The attempts were run on the detector alone, schematic, on
+the 10 us ramp to 0.850 V at fast_hot and on 0.1 mV/us ramps for its
+thresholds at the five corners (development decks, not kept).
+
+=======  ================================================  ===============================================
+Attempt  Change                                            Result
+=======  ================================================  ===============================================
+1        NMOS 0.5/2 um from ``pref`` to vss, gate ``hz``   ``bod_n`` held high, but the falling trip at
+                                                           fast_hot moved from 0.832 to 0.852 V: the off
+                                                           NMOS leaks 2.6 nA into ``pref`` at 70 C
+2        NMOS 0.5/10 um, and two 0.5/5 um in series        trip at fast_hot still 7 and 6 mV high; an off
+                                                           lv NMOS 5 to 10 um long still leaks 0.6 to
+                                                           1.1 nA at ff and 70 C
+3        PMOS 1/1 um from ``pref`` to vss, its gate from   thresholds within 0.1 mV at the five corners;
+         an inverter of 0.3/0.5 um devices on ``hz``       ``bod_n`` held on 1 and 10 us ramps to 0.1,
+                                                           0.5 and 0.9 of the window at the five corners
+=======  ================================================  ===============================================
+
+Attempt 3 is kept, since an off PMOS of the same kind leaks 3 to 14 pA.
+Two trials on top of it were not kept. The hold's MIM at 11 x 11 um held
+``bod_n`` on the ramps of 25 to 40 us where attempt 3's schematic let go
+(below), but ``hz`` then held ``out2`` low up to 0.318 V on the 1 ms ramp
+at slow_hot, and ``bod_n`` fell there as it let go, the hazard of section
+22 (own row ``ramp_first_fall``). On that ramp the old detector and
+attempt 3 alike let ``bod_n`` fall between about 0.28 and 0.39 V, below
+the 0.5 V from which the reset is judged, and a second-stage sink of
+1.5/5 um, tried against that, moved every threshold up by 4 mV.
+
+The new devices sit in the small-device rows of ``layout/por_bod.py``, the
+inverter's NMOS at the end of the NMOS row and its PMOS and the pull-down
+in the PMOS row, with ``hzb`` on a new channel track above ``pref`` and the
+pull-down's vss strip taken down to the NMOS row's rail on Metal2. The
+block is 2.6 um wider, 279.3 x 102.1 um (28,505 um2), and the top level
+places the core from the detector's outline (390.0 x 180.9 um, 70,535
+um2). DRC found no error and LVS matched at the first run, and the
+top-level wiring loads are unchanged after rounding up (17.2, 9.5, 19.5,
+19.5 and 4.0 fF on ``nbias``, ``bod_n``, ``sch_n``, ``dis`` and ``por_n``).
+In ``signoff run signoff/por.toml`` with the redrawn detector every row
+was met, ``window_asserted`` at most 0.257 % (slow_cold, 1 us ramp). The
+seeded rows moved, since the mismatch draws follow the list of devices:
+the falling trip at 3 sigma at slow_hot and fast_cold is 0.810 to
+0.957 V (0.807 to 0.963 V before) and at the crossings 0.793 to 0.980 V
+(0.790 to 0.985 V), and the highest release 1.023 V (1.029 V). A 5 us dip
+to 0.70 V is asserted up to 24 ns later, 1.932 us at slow_cold with
+100 ns edges.
+
+Ramps between 10 us and 1 ms were scanned by hand on the detector alone,
+150 us at the level, against its own thresholds at 0.1 mV/us. The
+extracted detector kept ``bod_n`` high on ramps of 0.3 us to 2 ms that
+stop from 0.1 to 0.95 of the way from its trip to its release, at the
+five corners, where the extracted detector before the fix let go on
+ramps of 1 to 30 us at fast_hot and fast_cold from 0.1 of the way, and at
+tt from 0.9. At 0.98 of the way, 0.8 mV under the release, it let go at
+slow_cold on every ramp tried up to 2 ms, so the release measured at
+0.1 mV/us lies up to 1 mV over the static one. The schematic detector
+with the fix lets go on ramps of 25 to 40 us at fast_hot from 0.85 of the
+way, 5 mV under the release. A few mV under the release the pair leaves
+``cmp`` within a few mV of ``pref`` (0.619 against 0.620 V at 0.860 V,
+fast_hot), and ``cmp``'s undershoot as such a ramp stops flips the second
+stage. The drawn detector's wiring on ``cmp`` and ``pref`` slows that
+undershoot, and the drawn detector is the one signed off.

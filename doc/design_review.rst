@@ -16,7 +16,8 @@ first cut, added the findings of section 7 of the plan's review (rows 8 to
 (rows 13 to 16). A review of the landed netlists then ran cases between
 the benches and added rows 17 to 19. The findings of section 9 of the
 plan's review concern the brown-out trim, which is not built yet, and
-stand open as rows 20 to 22. Every finding is closed only by the run that
+stand open as rows 20 to 22. Row 23 is a fault of the drawn IP, found by
+a case between the benches. Every finding is closed only by the run that
 it names. The table
 below gives each finding with its failing case, its severity, the fix, and
 the covering run. Status is what ``signoff run signoff/por.toml`` showed,
@@ -276,6 +277,13 @@ against the drawn IP; section 6 of the datasheet gives its figures.
      - the register's Icarus bench forcing every word into both copies;
        the brown-out deck with the synthesised register
      - open: the trim is not built yet (plan, section 10)
+   * - 23
+     - Fast ramp stopping inside the hysteresis window: the start-up hold
+       let go before ``cmp`` settled, releasing the reset
+     - high
+     - hold pulls the mirror on (design notes, section 32)
+     - own row ``window_asserted`` (``window``)
+     - closed: 0.26 % of vdd at most, extracted blocks
 
 
 2. Changes to the plan
@@ -288,9 +296,9 @@ no longer shares the generator's ``ibod`` tap. These changes were not
 reviewed again outside the design work.
 
 The drawn IP departs from the plan's section 9 in three ways. Its areas
-are larger than the estimates: 28,240 um2 for ``por_bod`` against about
+are larger than the estimates: 28,505 um2 for ``por_bod`` against about
 15,000, 3,314 um2 for ``por_out`` against about 1,500, 619 um2 for
-``por_bias`` against about 300, and 70,065 um2 for the whole IP against
+``por_bias`` against about 300, and 70,535 um2 for the whole IP against
 about 30,000. ``por_out`` holds five MIMs, not four, since the fast-drop
 term added one. The seeded thresholds at slow_hot and fast_cold are
 judged on the detector alone in ``signoff/por_bod.toml`` rather than in

@@ -122,8 +122,8 @@ class Block:
 # its nbias end at the core's NMOS master column
 # ------------------------------------------------------------------------------
 
-CORE_X, CORE_Y = 286.0, 14.0
 bod = Block("por_bod").place(0.0, 0.0)
+CORE_X, CORE_Y = bod.box.right + 9.3, 14.0
 core = Block("por_core").place(CORE_X, CORE_Y)
 out = Block("por_out")
 out.place(bod.box.right - out.outline.right, bod.box.top + 2.0 - out.outline.bottom)

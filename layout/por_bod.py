@@ -220,10 +220,10 @@ TOP = Y_VDD + 2.3
 
 LEFT = 3.0                      # first device column; vdd strap to its left
 SMALL_X = 223.0                 # second stage and output
-HZ_X = 272.9                    # hz stack from the MIM's top plate
-BOD_X = 274.3                   # bod_n down the right edge
-VSS_X = 275.9                   # vss up the right edge
-WIDTH = 276.7
+HZ_X = 275.5                    # hz stack from the MIM's top plate
+BOD_X = 276.9                   # bod_n down the right edge
+VSS_X = 278.5                   # vss up the right edge
+WIDTH = 279.3
 
 # ------------------------------------------------------------------------------
 # NMOS pair: dummy, four wide units, the unit device, four wide units, dummy
@@ -501,7 +501,8 @@ box("metal1", VSS_X - 0.75, 0, VSS_X + 0.75, SMALL_VSS + 0.6)
 
 # channel tracks on Metal1, terminals up and down on Metal2
 CHANNEL = {"nb": Y_PAIR + 7.0, "out2": Y_PAIR + 7.8, "hz": Y_PAIR + 8.6, "ob1": Y_PAIR + 9.4,
-           "ob2": Y_PAIR + 10.2, "bod_n": Y_PAIR + 11.0, "cmp": CMP_LINE, "pref": PREF_LINE}
+           "ob2": Y_PAIR + 10.2, "bod_n": Y_PAIR + 11.0, "cmp": CMP_LINE, "pref": PREF_LINE,
+           "hzb": PREF_LINE + 0.8}
 ends = {name: [] for name in CHANNEL}
 
 
@@ -547,13 +548,22 @@ nh = small("nmos", nz0.active.right + 1.2, 4, 0.5, "hz", "out2")
 i1n = small("nmos", nh.active.right + 1.2, 0.3, 4, "out2", "ob1")
 i2n = small("nmos", i1n.active.right + 1.2, 0.3, 0.13, "ob1", "ob2")
 i3n = small("nmos", i2n.active.right + 1.2, 0.5, 0.13, "ob2", "bod_n")
-assert i3n.active.right + 1.0 < HZ_X, "output row runs into the hz stack"
+hin = small("nmos", i3n.active.right + 1.2, 0.3, 0.5, "hz", "hzb")
+assert hin.active.right + 1.0 < HZ_X, "output row runs into the hz stack"
 
 p3 = small("pmos", x, 1, 1, "pref", "nb")
 p2 = small("pmos", p3.active.right + 1.2, 1, 1, "cmp", "out2")
 i1p = small("pmos", p2.active.right + 1.2, 0.3, 4, "out2", "ob1")
 i2p = small("pmos", i1p.active.right + 1.2, 0.5, 0.13, "ob1", "ob2")
 i3p = small("pmos", i2p.active.right + 1.2, 1, 0.13, "ob2", "bod_n")
+hip = small("pmos", i3p.active.right + 1.2, 0.3, 0.5, "hz", "hzb")
+
+# pull-down of pref: its far strip down to the vss rail under the NMOS row
+ps = small("pmos", hip.active.right + 1.2, 1, 1, "hzb", "pref", source_rail=False)
+ps_vss = ps.strip(0)
+via1(ps_vss, ps.active.center().y)
+vline("metal2", ps_vss, SMALL_VSS + 0.3, ps.active.center().y)
+via1(ps_vss, SMALL_VSS + 0.3)
 box("nwell", SMALL_X - 1.0, P_TOP - 2.5, WIDTH - 3.0, TOP)
 
 # start-up hold MIM over the output row: bottom plate vdd, top plate hz

@@ -150,6 +150,17 @@ Xnz0   hz    nb    nz1   vss sg13_lv_nmos w=0.5u l=10u ng=1
 Xnz1   nz1   nb    vss   vss sg13_lv_nmos w=0.5u l=10u ng=1
 Xnh    out2  hz    vss   vss sg13_lv_nmos w=4u l=0.5u ng=1
 
+* mirror pulled on while hz is high
+* On a fast ramp cmp starts low, on the side of a good supply, and near
+* the release it takes tens of us to climb on a few nA, longer than the
+* hold lasts. A bod_n that falls meanwhile is kept low by the hysteresis.
+* Xps pulls pref down instead, so the mirror overdrives cmp and the
+* comparator settles from the reset side. A PMOS, because an off lv NMOS
+* leaks about 1 nA into pref at ff and 70 C and moves the trip by 6 mV.
+Xhi_p  hzb   hz    vdd   vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+Xhi_n  hzb   hz    vss   vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+Xps    vss   hzb   pref  vdd sg13_lv_pmos w=1u l=1u ng=1
+
 * output: out2 is low below the trip, and bod_n high
 * The first inverter is long, to limit its current while out2 moves.
 Xi1p   ob1   out2  vdd   vdd sg13_lv_pmos w=0.3u l=4u ng=1

@@ -520,6 +520,80 @@ class OutputLogic(unittest.TestCase):
             measure.out(out_case(sch_fall=0.05e-3))
 
 
+def window_case(levels=(0.921, 0.906, 0.891), bumps=(), trip=0.887, release=0.925, hold=4e-3,
+                ramps=3, ramp=10e-6):
+    """Ramps to levels, the second after 10 us and the third after 1 ms at
+    0 V, each held for hold; por_n at share * supply over (start, length)."""
+    points, t = [(0.0, 0.0)], 0.0
+    for number, level in enumerate(levels[:ramps]):
+        if number:
+            t += 100e-9
+            points.append((t, 0.0))
+            t += 10e-6 if number == 1 else 1e-3
+            points.append((t, 0.0))
+        t += ramp
+        points.append((t, level))
+        t += hold
+        points.append((t, level))
+
+    def supply(moment):
+        return piecewise(points, moment)
+
+    def por(moment):
+        for start, share, length in bumps:
+            if start <= moment < start + length:
+                return share * supply(moment)
+        return 0.0
+
+    return table(1e-6, t, vdd=supply, por_n=por, trip=lambda moment: trip,
+                 release=lambda moment: release)
+
+
+class Window(unittest.TestCase):
+    def test_held_low(self):
+        self.assertLess(measure.hysteresis_window(window_case())["assert_pct"], 0.01)
+
+    def test_known_share(self):
+        # a 20 % level 1 ms into the second hold
+        figures = measure.hysteresis_window(window_case(bumps=[(5.0e-3, 0.2, 50e-6)]))
+        self.assertAlmostEqual(figures["assert_pct"], 20.0, delta=0.1)
+
+    def test_release_reads_full(self):
+        figures = measure.hysteresis_window(window_case(bumps=[(1.5e-3, 1.0, 2.5e-3)]))
+        self.assertAlmostEqual(figures["assert_pct"], 100.0, delta=0.1)
+
+    def test_worst_in_both_orders(self):
+        for bumps in ([(2e-3, 0.1, 10e-6), (11e-3, 0.25, 10e-6)],
+                      [(2e-3, 0.25, 10e-6), (11e-3, 0.1, 10e-6)]):
+            figures = measure.hysteresis_window(window_case(bumps=bumps))
+            self.assertAlmostEqual(figures["assert_pct"], 25.0, delta=0.1)
+
+    def test_below_half_a_volt_is_not_judged(self):
+        # por_n at the supply during the 10 us at 0 V and early on the first ramp
+        figures = measure.hysteresis_window(window_case(bumps=[(1e-6, 1.0, 3e-6), (4.011e-3, 1.0, 8e-6)]))
+        self.assertLess(figures["assert_pct"], 0.01)
+
+    def test_level_above_the_release_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.hysteresis_window(window_case(levels=(0.921, 0.93, 0.891)))
+
+    def test_level_below_the_trip_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.hysteresis_window(window_case(levels=(0.921, 0.906, 0.88)))
+
+    def test_short_hold_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.hysteresis_window(window_case(hold=3e-3))
+
+    def test_missing_ramp_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.hysteresis_window(window_case(ramps=2))
+
+    def test_no_window_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.hysteresis_window(window_case(trip=0.0, release=0.0))
+
+
 class Inputs(unittest.TestCase):
     def run_script(self, *arguments):
         return subprocess.run([sys.executable, SCRIPT, *arguments], capture_output=True, text=True)
@@ -638,3 +712,19 @@ class Inputs(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+    def test_window_round_trip_and_missing_release(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "window.txt")
+            data = window_case(bumps=[(5.0e-3, 0.2, 50e-6)])
+            data = {"time": data["time"], "v(vdd)": data["v(vdd)"], "v(por_n)": data["v(por_n)"],
+                    "v(trip)": data["v(trip)"], "v(release)": data["v(release)"]}
+            write(data, path)
+            result = self.run_script("window", path)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertIn("assert_pct = 20", result.stdout)
+            del data["v(release)"]
+            write(data, path)
+            result = self.run_script("window", path)
+            self.assertEqual(result.returncode, 1)
+            self.assertIn("lacks v(release)", result.stderr)

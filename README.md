@@ -46,10 +46,10 @@ Magic reports for each drawn cell in the sign-off runs of this commit.
 |---|---|---|---|---|
 | `por_bias` | `spice/por_bias.spice` | PMOS with its gate at vss over two NMOS diodes, about 0.60 uA | `layout/por_bias.py` | 619 um2 |
 | `por_core` | `spice/por_core.spice` | 10:1 NMOS and PMOS mirrors, four 2.5 pF MIM units, stacked switch, Schmitt trigger | `layout/por_core.py` | 10,707 um2 |
-| `por_bod` | `spice/por_bod.spice` | NMOS pair at a current-density ratio of 8 on an rhigh divider tap, rppd R1 and R2, PMOS mirror, second stage, start-up hold, hysteresis by a shorted divider unit | `layout/por_bod.py` | 28,240 um2 |
+| `por_bod` | `spice/por_bod.spice` | NMOS pair at a current-density ratio of 8 on an rhigh divider tap, rppd R1 and R2, PMOS mirror, second stage, start-up hold that also pulls the mirror on, hysteresis by a shorted divider unit | `layout/por_bod.py` | 28,505 um2 |
 | `por_out` | `spice/por_out.spice` | hold latch, clear timer, switch drive `dis` and its supply-following copy `wake`, `por_n = NOR(wake, dis, sch_n)` and buffer, fast-drop term | `layout/por_out.py` | 3,314 um2 |
 | `por_wires` | `spice/por_wires.spice` | wiring loads of the top level, from its extraction | | |
-| `por` | `spice/por.spice` | top level (vdd, vss, por_n) | `layout/por.py` | 70,065 um2, 387.4 x 180.9 um with the ring |
+| `por` | `spice/por.spice` | top level (vdd, vss, por_n) | `layout/por.py` | 70,535 um2, 390.0 x 180.9 um with the ring |
 
 `doc/por_layout.png` shows the whole IP, drawn from `build/gds/por.gds` by
 `layout/plot.py` (`make doc/por_layout.png`).
@@ -81,34 +81,35 @@ on the schematic.
 | Lowest supply from which `por_n` stays under 30 % of vdd | none given | 50 mV, the lowest judged, both ramps, seven corners | `make characterise`, schematic |
 | Highest `por_n` coming back from 5 us dips to 0 to 0.70 V, 100 ns and 1 us edges | at most 30 % of vdd | at most 3.26 % (slow_cold, 0.2 V, 100 ns edges) | `dips` |
 | Highest `por_n` coming back from a 300 ns drop to 0 V, 100 ns edges | at most 30 % of vdd | at most 5.50 % (slow_cold) | `dips` |
-| Falling trip, 30 seeds at tt | 0.78 to 1.00 V | 0.868 to 0.901 V | `trip` |
-| Falling trip of the detector alone, 30 seeds at tt | 0.78 to 1.00 V | 0.868 to 0.903 V | `bod`, `signoff run signoff/por_bod.toml` |
+| Falling trip, 30 seeds at tt | 0.78 to 1.00 V | 0.869 to 0.902 V | `trip` |
+| Falling trip of the detector alone, 30 seeds at tt | 0.78 to 1.00 V | 0.871 to 0.898 V | `bod`, `signoff run signoff/por_bod.toml` |
 | Falling trip of the detector alone at the four other corners | 0.78 to 1.00 V (own row) | 0.824 to 0.947 V | `bod`, `signoff run signoff/por_bod.toml` |
-| Falling trip of the detector alone, 30 seeds at slow_hot and fast_cold | 0.78 to 1.00 V | 0.807 to 0.963 V | `bod`, `signoff run signoff/por_bod.toml` |
-| Release, 30 seeds at tt, and of the detector alone at slow_hot and fast_cold | at most 1.04 V | at most 1.007 V (slow_hot) | `trip`; `bod`, `signoff run signoff/por_bod.toml` |
-| Hysteresis, 30 seeds at tt, and of the detector alone at slow_hot and fast_cold | 30 to 120 mV | 37.4 to 44.9 mV | as above |
-| Hysteresis of the detector alone | 30 to 120 mV | 36.5 to 45.6 mV | `bod` |
+| Falling trip of the detector alone, 30 seeds at slow_hot and fast_cold | 0.78 to 1.00 V | 0.810 to 0.957 V | `bod`, `signoff run signoff/por_bod.toml` |
+| Release, 30 seeds at tt, and of the detector alone at slow_hot and fast_cold | at most 1.04 V | at most 1.002 V (slow_hot) | `trip`; `bod`, `signoff run signoff/por_bod.toml` |
+| Hysteresis, 30 seeds at tt, and of the detector alone at slow_hot and fast_cold | 30 to 120 mV | 37.6 to 44.8 mV | as above |
+| Hysteresis of the detector alone | 30 to 120 mV | 36.4 to 45.5 mV | `bod` |
 | Supply at the first fall of `bod_n` on 10 us to 1 ms ramps, detector alone | at least 0.78 V (own row) | at least 0.865 V (fast_cold, 1 ms) | `ramp` |
 | Time `bod_n` is low on 12 to 30 us ramps that stop at 0.75 and 0.80 V, detector alone | none (own row) | 0 ns | `ramp` |
+| Highest `por_n` on 1 us and 10 us ramps that stop between the falling trip and the release, held 4 ms, the second and third after 10 us and 1 ms at 0 V | at most 30 % of vdd (own row) | at most 0.26 % (slow_cold, 1 us) | `window` |
 | Falling trip of the detector alone at five crossings | 0.78 to 1.00 V | 0.807 to 0.968 V | `bod`, `signoff run signoff/por_crossings.toml` |
-| Falling trip of the detector alone, 30 seeds at ss_bcs_hot, ff_wcs_cold and ff_wcs_hot | 0.78 to 1.00 V | 0.790 to 0.985 V | `bod`, `signoff run signoff/por_crossings.toml` |
-| Release of the detector alone at five crossings and with their seeds | at most 1.04 V | at most 1.029 V (ss_bcs_hot, seeds) | `bod`, `signoff run signoff/por_crossings.toml` |
-| Hysteresis of the detector alone at five crossings and with their seeds | 30 to 120 mV | 35.9 to 44.6 mV | `bod`, `signoff run signoff/por_crossings.toml` |
+| Falling trip of the detector alone, 30 seeds at ss_bcs_hot, ff_wcs_cold and ff_wcs_hot | 0.78 to 1.00 V | 0.793 to 0.980 V | `bod`, `signoff run signoff/por_crossings.toml` |
+| Release of the detector alone at five crossings and with their seeds | at most 1.04 V | at most 1.023 V (ss_bcs_hot, seeds) | `bod`, `signoff run signoff/por_crossings.toml` |
+| Hysteresis of the detector alone at five crossings and with their seeds | 30 to 120 mV | 36.1 to 44.5 mV | `bod`, `signoff run signoff/por_crossings.toml` |
 | Falling trip and release at all ten crossings, no mismatch | 0.78 to 1.00 V, at most 1.04 V | 0.808 to 0.969 V, at most 1.009 V | `make crossings`, schematic |
-| Assertion in a 5 us dip to 0.70 V, 10 seeds | at most 5 us | 1.38 to 1.56 us at tt, 1.57 to 1.87 us at slow_cold | `dip` |
-| Assertion in 5 us dips to 0, 0.2, 0.3, 0.4, 0.5 and 0.70 V, 100 ns and 1 us edges | at most 5 us | at most 1.91 us (slow_cold, 0.70 V, 100 ns edges); at most 0.48 us for 0.5 V and below | `dips` |
+| Assertion in a 5 us dip to 0.70 V, 10 seeds | at most 5 us | 1.40 to 1.52 us at tt, 1.60 to 1.78 us at slow_cold | `dip` |
+| Assertion in 5 us dips to 0, 0.2, 0.3, 0.4, 0.5 and 0.70 V, 100 ns and 1 us edges | at most 5 us | at most 1.93 us (slow_cold, 0.70 V, 100 ns edges); at most 0.48 us for 0.5 V and below | `dips` |
 | Assertion in a 300 ns drop to 0 V, 100 ns edges | at most 5 us | at most 0.040 us (slow_cold) | `dips` |
 | Width after the dip, 10 seeds | 0.3 to 5 ms | 1.21 to 1.28 ms | `dip`, tt |
-| Width after the dip against power-up, 10 seeds | at least 90 % | 100.003 to 100.005 % | `dip`, tt |
+| Width after the dip against power-up, 10 seeds | at least 90 % | 100.002 to 100.003 % | `dip`, tt |
 | Full width after 5 us dips to 0 to 0.76 V, 1 us dips to 0.70 and 0.76 V and a 300 ns drop to 0 V | no runt | no runt in 80 dips | `dips`, five corners |
-| Width after a 1 us dip in the middle of the delay | at least 90 % | 100.17 to 100.22 % | `middip` |
+| Width after a 1 us dip in the middle of the delay | at least 90 % | 100.17 to 100.21 % | `middip` |
 | Lowest `por_n` under 60 mVpp ripple | at least 70 % | 99.47 to 99.71 % | `ripple` |
 | Supply current after release | at most 3 uA | 1.98 uA | `iq`, tt |
 | Supply current during the delay, highest 10 us average | at most 3 uA (own row, tt) | 2.40 uA at tt; 1.53 to 4.00 uA at the other corners (printed, over 3 uA at fast_hot and fast_cold) | `iq` |
 | Generator current 20 us after the ramp | at least 90 % | 100 % | `startup`; `signoff run signoff/por_bias.toml` |
 | Core delay, 10 seeds at each corner | 0.3 to 5 ms | 1.039 to 1.124 ms | `core`, `signoff run signoff/por_core.toml` |
 | Layouts of the four blocks and the top | DRC and LVS clean | 0 errors and a match in each, areas in section 1 | each block's configuration and `signoff/por_top.toml` |
-| Model width against the transistors', 10 us ramp | within 15 % | 0.13 to 0.91 % | `model`, model against the extracted blocks |
+| Model width against the transistors', 10 us ramp | within 15 % | 0.14 to 0.92 % | `model`, model against the extracted blocks |
 | Failed checks of the model testbench | none | 0 of 23 | `model_tb`, model |
 | Width spread over corners and ramps (stretch) | at most 2 to 1 | 2.47 to 1 | `powerup` |
 
