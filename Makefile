@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 SIGNOFF  ?= signoff
 PYTHON   ?= python3
 NGSPICE  ?= ngspice
-JOBS     ?= $(shell nproc)
+JOBS     ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n / 2 : 2 )))
 MODELS   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 OSDI     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice
@@ -45,9 +45,11 @@ unit:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OTHERS  := $(filter-out signoff/por.toml,$(CONFIGS))
 
-# The whole reset's runs take most of the time, one worker a core, so the
-# other configurations run beside them on two more workers; its own output
-# follows theirs.
+# The whole reset's runs take most of the time, so the other configurations
+# run beside them on two more workers; its own output follows theirs. JOBS
+# is half the cores: with a run on every core of an eight-core machine each
+# ngspice run took 2.5 times the CPU time that it takes alone, against 1.1
+# times with four at once.
 signoff:
 	mkdir -p build
 	status=0; \
