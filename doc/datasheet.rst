@@ -724,7 +724,18 @@ blocks). On the 10 ms ramp it was within -1.3 to +3.1 % (against
 ``signoff sim signoff/por.toml powerup --at ramp=1e-2``), on the circuit
 before the changes of the design notes, sections 21 to 23. Below 0.5 V
 the model holds ``por_n`` low and loses its logic state, so a collapse
-restarts the whole reset. The model holds no fast-drop term: it asserts a
+restarts the whole reset. The fits of the five corners from the drawn blocks are committed
+beside the model as ``model/por_tt.svh``, ``por_slow_cold.svh``,
+``por_fast_hot.svh``, ``por_slow_hot.svh`` and ``por_fast_cold.svh``, and
+a corner is simulated by including its file in the parameter list of the
+instance, as ``model/ramp_tb.sv`` does. The defaults of ``model/por.sv``
+are not the tt file but an earlier tt fit, with the detector as a
+schematic (design notes, section 18). With ``model/por_tt.svh`` the
+model's detector response is 1.65 us against 1.14 us, and the model
+ignores the 1 us dip 0.4 ms into the delay on which the transistors
+restart (``middip``), so its testbench fails that one of its 23 checks
+(a run by hand in Icarus). The defaults keep the earlier fit, and
+``signoff/pending`` lists the case. The model holds no fast-drop term: it asserts a
 fast dip after the detector's fitted response, or at once below 0.5 V,
 where the transistors assert within tens of nanoseconds (section 5.2).
 Its testbench checks a 5 us dip to 0.3 V with 1 us edges, asserted by
@@ -735,7 +746,10 @@ model-records MODEL_CORNERS="slow_cold fast_hot slow_hot fast_cold"``
 runs the model in Icarus Verilog with the tt parameters and with the fits
 that ``signoff sim signoff/por.toml model`` left for the other corners.
 The table below gives the reset width in ms against the supply ramp, from
-0 V to the corner's supply.
+0 V to the corner's supply. It was recorded with the fits of an earlier
+run, before the blocks were drawn, and has not been run again with the
+committed fits, whose widths on the 10 us ramp are 1.230, 1.794, 0.931,
+1.967 and 0.823 ms in the order of the columns (bench ``model``).
 
 ======  ======  =========  ========  ========  =========
 Ramp    tt      slow_cold  fast_hot  slow_hot  fast_cold

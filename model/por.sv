@@ -4,9 +4,12 @@
 
 `timescale 1ns / 1ps
 
-// The defaults are the tt fit (model/fit.py on the decks in model/decks).
-// A fit of another corner overrides them through an include of the
-// parameter list, as model/ramp_tb.sv does.
+// The defaults are a tt fit (model/fit.py on the decks in model/decks) of
+// the blocks before the detector was drawn. model/por_CORNER.svh holds the
+// fit of each corner from the drawn blocks, tt included, and overrides
+// them through an include in the parameter list, as model/ramp_tb.sv does.
+// With model/por_tt.svh the detector's response of 1.65 us outlasts a 1 us
+// dip, which the model then ignores, so the defaults keep the earlier fit.
 //
 // Time stepping: the model is event driven with no fixed step. Between two
 // events the supply is constant, so vcap is advanced by the exact solution

@@ -59,6 +59,11 @@ chip simulations. Its input `vdd` is a real in volts and its output is
 `por_n`. Its parameters are fitted at each corner by the sign-off bench
 `model` from short decks of the blocks (`model/decks`, `model/fit.py`), and
 `model/tb_por.sv` is its self-checking testbench in Icarus Verilog.
+The fits of the five corners are committed as `model/por_CORNER.svh`, and
+a corner is simulated by including its file in the instance's parameter
+list, as `model/ramp_tb.sv` does. The defaults are an earlier tt fit,
+since with `model/por_tt.svh` the model ignores a 1 us dip in the delay
+that the transistors restart on (datasheet, section 9).
 `doc/datasheet.rst` is the datasheet.
 
 ## 2. Results
