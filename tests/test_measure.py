@@ -657,19 +657,26 @@ class Inputs(unittest.TestCase):
             self.assertEqual(result.returncode, 1)
             self.assertIn("not a number", result.stderr)
 
-    def test_dips_round_trip_and_missing_window(self):
+    def round_trip_and_missing(self, bench, data, expected, column):
+        """The bench's table read back with its figure, then without column."""
         with tempfile.TemporaryDirectory() as folder:
-            path = os.path.join(folder, "dips.txt")
-            data = Dips().case()
+            path = os.path.join(folder, f"{bench}.txt")
             write(data, path)
-            result = self.run_script("dips", path)
+            result = self.run_script(bench, path)
             self.assertEqual(result.returncode, 0, result.stderr)
-            self.assertIn("events = 2", result.stdout)
-            del data["v(window)"]
+            self.assertIn(expected, result.stdout)
+            del data[column]
             write(data, path)
-            result = self.run_script("dips", path)
+            result = self.run_script(bench, path)
             self.assertEqual(result.returncode, 1)
-            self.assertIn("lacks v(window)", result.stderr)
+            self.assertIn(f"lacks {column}", result.stderr)
+
+    def test_dips_round_trip_and_missing_window(self):
+        self.round_trip_and_missing("dips", Dips().case(), "events = 2", "v(window)")
+
+    def test_window_round_trip_and_missing_release(self):
+        data = window_case(bumps=[(5.0e-3, 0.2, 50e-6)])
+        self.round_trip_and_missing("window", data, "assert_pct = 20", "v(release)")
 
     def out_file(self, folder, drop=None, garble=False):
         data = out_case()
@@ -712,19 +719,3 @@ class Inputs(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
-
-    def test_window_round_trip_and_missing_release(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = os.path.join(folder, "window.txt")
-            data = window_case(bumps=[(5.0e-3, 0.2, 50e-6)])
-            data = {"time": data["time"], "v(vdd)": data["v(vdd)"], "v(por_n)": data["v(por_n)"],
-                    "v(trip)": data["v(trip)"], "v(release)": data["v(release)"]}
-            write(data, path)
-            result = self.run_script("window", path)
-            self.assertEqual(result.returncode, 0, result.stderr)
-            self.assertIn("assert_pct = 20", result.stdout)
-            del data["v(release)"]
-            write(data, path)
-            result = self.run_script("window", path)
-            self.assertEqual(result.returncode, 1)
-            self.assertIn("lacks v(release)", result.stderr)
