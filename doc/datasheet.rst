@@ -842,6 +842,11 @@ limit's own conditions.
   specification's 3 uA holds at the typical corner, where the two figures
   are 1.98 and 2.40 uA, so this is no miss of a row, but a design that
   budgets 3 uA at every corner must allow for it.
+- With the tt fit of the drawn blocks (``model/por_tt.svh``) the model's
+  inertial detector ignores the 1 us dip 0.4 ms into the delay on which the
+  transistors restart, and the model testbench fails that check (section
+  9). The defaults of ``model/por.sv`` keep an earlier tt fit, with which
+  the testbench passes, and ``signoff/pending`` lists the case.
 
 12. Runs and figures
 --------------------

@@ -1083,3 +1083,23 @@ way, 5 mV under the release. A few mV under the release the pair leaves
 fast_hot), and ``cmp``'s undershoot as such a ramp stops flips the second
 stage. The drawn detector's wiring on ``cmp`` and ``pref`` slows that
 undershoot, and the drawn detector is the one signed off.
+
+33. CPU time of the sign-off
+----------------------------
+
+CI must finish on a two-core machine within 120 minutes, so the user time
+of ``time .ci/run`` must stay under 150 minutes. The CI run before
+section 32 took 20 min 9 s of wall time and 129 min 10 s of CPU time on
+eight workers for the whole reset, with other work on the machine. The
+first CI run with the ``window`` bench took 22 min 44 s and 170 min 55 s.
+Its ten ``window`` runs took 1,052 s of run time in all, and the other
+benches' run times moved by -27 to +52 % against the run before, though
+nothing else ran on the machine. One ``window`` run took 41.7 s of CPU
+time alone, 41 to 44 s with two at once, 44 to 50 s with four and about
+100 s with eight (copies of the run's deck under ``build/signoff``), so
+runs on every core
+share the machine's caches and memory and each takes 2.5 times its CPU
+time alone. The Makefile now gives the whole reset half the cores, four
+workers here and two on a machine of four cores or fewer. The next CI run
+took 28 min 26 s of wall time and 130 min 16 s of CPU time, with every
+figure as in the run before.

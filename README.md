@@ -129,13 +129,17 @@ gate on the wrong net in the schematic, and the generator's PMOS written a
 tenth as long in the schematic (LVS of the drawn detector and generator),
 and the core's mirror units drawn wider (LVS of `por_core`). Every row of
 every configuration is met. `signoff/pending` lists what is still open:
-the brown-out trim (plan, section 10). The supply current during the
-delay is printed at the four corners other than tt and is over 3 uA at
-fast_hot and fast_cold, where the specification gives no figure
-(`doc/datasheet.rst`, section 11). CI took 31 m 41 s and 29 m 33 s on
-eight workers in its two runs with every block drawn, against the 20
-minutes it should take; the own rows on dips keep their points, corners
-and seeds (`doc/design_notes.rst`, section 31).
+the brown-out trim (plan, section 10), and the model with the tt fit of
+the drawn blocks, which ignores a 1 us dip in the delay (section 1). The
+supply current during the delay is printed at the four corners other
+than tt and is over 3 uA at fast_hot and fast_cold, where the
+specification gives no figure (`doc/datasheet.rst`, section 11).
+`.ci/run` took 28 min 26 s of wall time and 130 min 16 s of CPU time (user
+time of `time .ci/run`) in a fresh clone on an eight-core machine, with
+four workers for the whole reset and two for the other configurations.
+The CPU time is what a two-core machine has to spend, so it must stay
+under 150 minutes there to finish within two hours; the specification
+aims at 30 minutes (`doc/design_notes.rst`, sections 31 and 33).
 
 ## 3. Sign-off
 
