@@ -1068,21 +1068,22 @@ the falling trip at 3 sigma at slow_hot and fast_cold is 0.810 to
 to 0.70 V is asserted up to 24 ns later, 1.932 us at slow_cold with
 100 ns edges.
 
-Ramps between 10 us and 1 ms were scanned by hand on the detector alone,
+Ramps of 0.3 us to 2 ms were scanned by hand on the detector alone, with
 150 us at the level, against its own thresholds at 0.1 mV/us. The
-extracted detector kept ``bod_n`` high on ramps of 0.3 us to 2 ms that
-stop from 0.1 to 0.95 of the way from its trip to its release, at the
-five corners, where the extracted detector before the fix let go on
-ramps of 1 to 30 us at fast_hot and fast_cold from 0.1 of the way, and at
-tt from 0.9. At 0.98 of the way, 0.8 mV under the release, it let go at
-slow_cold on every ramp tried up to 2 ms, so the release measured at
-0.1 mV/us lies up to 1 mV over the static one. The schematic detector
-with the fix lets go on ramps of 25 to 40 us at fast_hot from 0.85 of the
-way, 5 mV under the release. A few mV under the release the pair leaves
-``cmp`` within a few mV of ``pref`` (0.619 against 0.620 V at 0.860 V,
-fast_hot), and ``cmp``'s undershoot as such a ramp stops flips the second
-stage. The drawn detector's wiring on ``cmp`` and ``pref`` slows that
-undershoot, and the drawn detector is the one signed off.
+extracted detector kept ``bod_n`` high on every ramp that stops from 0.1
+to 0.95 of the way from its trip to its release, at the five corners. At
+0.98 of the way, 0.8 mV under the release, it let go at slow_cold on
+every ramp tried up to 2 ms, so the release measured at 0.1 mV/us lies up
+to 1 mV over the static one. The extracted detector before the fix let
+go on ramps of 1 to 20 us at fast_hot and fast_cold from 0.1 of the way,
+on 30 us ramps at fast_cold from half of it, and at tt at 0.9 of it on
+ramps of 1 to 30 us. The schematic detector with the fix lets go on ramps
+of 25 to 40 us at fast_hot from 0.85 of the way, 5 mV under the release.
+A few mV under the release the pair leaves ``cmp`` within a few mV of
+``pref`` (0.619 against 0.620 V at 0.860 V, fast_hot), and ``cmp``'s
+undershoot as such a ramp stops flips the second stage. The drawn
+detector's wiring on ``cmp`` and ``pref`` slows that undershoot, and the
+drawn detector is the one signed off.
 
 33. CPU time of the sign-off
 ----------------------------
