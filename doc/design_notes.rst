@@ -1082,8 +1082,9 @@ of 25 to 40 us at fast_hot from 0.85 of the way, 5 mV under the release.
 A few mV under the release the pair leaves ``cmp`` within a few mV of
 ``pref`` (0.619 against 0.620 V at 0.860 V, fast_hot), and ``cmp``'s
 undershoot as such a ramp stops flips the second stage. The drawn
-detector's wiring on ``cmp`` and ``pref`` slows that undershoot, and the
-drawn detector is the one signed off.
+detector carries wiring capacitance on ``cmp`` and ``pref`` that the
+schematic lacks (section 25), which is taken to slow that undershoot; it
+was not tried on the schematic. The drawn detector is the one signed off.
 
 33. CPU time of the sign-off
 ----------------------------
