@@ -559,9 +559,12 @@ not extracted), with no mismatch and one ngspice thread a run, in a folder
 made from the corner files of ``make blocks``. The runs cover the five
 corners and the crossings ff_wcs_cold and ff_wcs_hot, where the trip is
 lowest. The searches run by count, never by time. The figures below are
-from the last run of the tables, on the circuit as committed beside this
-file, made with ``bench/datasheet/characterise.py --jobs 8 loop response
-hold dips widths`` (the target runs three at once). The supply current
+from the last run of the tables, made with
+``bench/datasheet/characterise.py --jobs 8 loop response hold dips
+widths`` (the target runs three at once), on the circuit before the
+detector's start-up hold also pulled its mirror on (design notes, section
+32). They were not run again after that change, which acts only while the
+supply rises fast. The supply current
 rows of section 6 come from the sign-off run, not from this target.
 
 8.1 Lowest supply from which por_n is held low
