@@ -75,7 +75,8 @@ the wiring between them as `spice/por_wires.spice` gives it from the
 extracted top. A row with seeds gives the 3-sigma bounds about the mean of
 its 30 or 10 samples, and the others the range over the five corners
 without mismatch. `make crossings` and `make characterise` give their rows
-on the schematic.
+on the schematic, from runs before the detector's start-up hold also
+pulled its mirror on (`doc/design_notes.rst`, section 32).
 
 | Figure | Specification | Reached | Run |
 |---|---|---|---|
