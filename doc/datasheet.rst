@@ -526,7 +526,7 @@ highest and the lowest trip. The table below gives the detector's figures,
 from its schematic for the ten crossings and from its extracted layout for
 the seeds. The ten crossings were run before the detector's start-up hold
 also pulled its mirror on, which moved the schematic's thresholds by less
-than 0.1 mV at the five corners of section 6 (design notes, section 32).
+than 0.1 mV at the five sign-off corners (design notes, section 32).
 
 ==========================================  ==============  ==============  ===============================================
 Figure                                      Ten crossings   With seeds      Run
