@@ -1105,3 +1105,23 @@ time alone. The Makefile now gives the whole reset half the cores, four
 workers here and two on a machine of four cores or fewer. The next CI run
 took 28 min 26 s of wall time and 130 min 16 s of CPU time, with every
 figure as in the run before.
+
+34. Model defaults older than the tt fit
+----------------------------------------
+
+``model/por.sv`` was documented as carrying the tt fit as its defaults,
+but they are the tt fit of section 18, with the detector as a schematic.
+The tt fit of the drawn blocks (bench ``model`` of the CI run with the
+detector of section 32, committed as ``model/por_tt.svh``) differs mainly
+in the detector's timing: ``t_assert`` 1.646 against 1.135 us and
+``t_release`` 2.140 against 1.077 us, since the extracted detector
+answers more slowly (section 25). With those values as defaults the model
+testbench (``bash model/tb_bench.sh``, run by hand) failed 1 of its 23
+checks: the 1 us dip 0.4 ms into the delay stays below the trip for less
+than ``t_assert``, so the model's inertial detector ignores it and the
+width after it was 0.832 ms against 1.23 ms, where the transistors
+restart on that dip (``middip``, 100.17 %). The cause is the model's
+inertial response, which the fit sets from one dip with 20 us at the
+bottom. No fix is made yet: the defaults keep the earlier fit, with which
+the testbench passes, and ``signoff/pending`` lists the case as
+``model_fitted_tt``.
